@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan of the channel was reviewed before design work by reading it against the kit's model files, and a second set of cases was raised later from the plan and the specification alone. Every case below held for the plan as it then stood. Each row gives the failing case, its severity, the fix taken and the testbench or run that covers it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At balance the loop holds \|S21\| = pad ratio x \|1+Gamma_in\|. A pad set to 3.25 dB + 20 log\|1+Gamma_in\| doubles the match term instead of removing it (+1.7 dB at Sdd11 = -20 dB in phase).
+     - high
+     - Pad ratio 3.25 dB - 20 log\|1+Gamma_in\| at the typical settled code. The offset testbench subtracts the same designed balance.
+     - ``calibration`` (gain from 2 Vout/Vemf, never from V(rf_out)/V(rf_in))
+   * - R2
+     - Gamma_in follows the rppd sheet resistance. With the 8 dB section in at ff_cold the input is 45 ohm a side and S21 settles 0.18 to 0.68 dB low.
+     - high
+     - det_pad ends in a high-pass section whose transfer moves with the passive corners as \|1+Gamma_in\| does.
+     - ``sparam`` match_term_db, ``calibration`` at every corner
+   * - R3
+     - The amplifier's input reflection returns to the port through the attenuator twice. A -15 dB match moves the balance by up to 0.38 dB across the settled codes.
+     - high
+     - amp_pair input reflection at most -20 dB at 30 GHz at every corner. PTAT bias holds the top-gain spread under 3 dB, so the settled codes stay in a narrow range.
+     - ``sparam`` match_term_db, ``block_amp``
+   * - R4
+     - Step errors of the sections add at carries. At 15 to 16 five sections toggle, and 0.08 dB each makes a 0.9 dB step and a -0.65 dB error.
+     - high
+     - Every channel step 0.5 +- 0.08 dB at every corner, all sections from one unit rppd.
+     - ``sparam`` step_min_db and step_max_db
+   * - R5
+     - The kit draws npn13G2 area mismatch once per instance whatever Nx or m. One large detector device gives about 3.5 dB sigma of loop offset.
+     - high
+     - At least 24 separately instanced unit HBTs per detector, driven at 50 mV peak a side or more through identical step-up networks.
+     - ``offset``, 30 fixed-seed samples (loop_offset)
+   * - R6
+     - A fixed output window of the detector cannot hold a PTAT current into rppd from -40 to 95 C.
+     - medium
+     - Output window stated as the preamplifier's input range and the HBTs' saturation, at least 0.7 V at ss_cold and 0.6 V at ss_hot.
+     - ``detector`` output level at every corner
+   * - R7
+     - cal_done and tone_en moved one cycle ahead of the last write, and a tone gated by tone_en stopped before S21 could be taken.
+     - medium
+     - The last decision, cal_done and tone_en change on one edge. The testbench tone starts with tone_en and runs to the end of the run, at least 10 ns past cal_done.
+     - ``calibration``
+   * - R8
+     - Three cycles a bit and a two-flop reset synchroniser put the last write on edge 18 against 16.
+     - medium
+     - Two cycles a bit, the latch fires on the falling edge 1.5 cycles after a write, last write on edge 13 after reset release.
+     - ``calibration`` settle_cycles, ``detector`` settle_ns
+   * - R9
+     - The pseudo-differential pair sees an open common-mode load through the output coils, and the Miller term makes each base negative (-33 mS). Differential mu cannot see the resulting oscillator.
+     - high
+     - rppd damping at the coils' common nodes, a common-mode mu row, a common-mode kick in the calibration run.
+     - ``sparam`` mu_cm_min, ``calibration``
+   * - R10
+     - Five series switches lose 4.2 dB at typical and 5.3 dB at ss_hot, leaving 5.0 dB of top-code gain before extraction.
+     - high
+     - 0.5 and 1 dB sections as switched shunt arms with no series switch.
+     - ``sparam`` top_gain_db, ``block_att``
+   * - R11
+     - Section phase errors move together over the corners and the amplifier's phase follows the attenuator's output impedance, for 8 to 13 degrees against 6.
+     - medium
+     - Each section's two states within +-0.5 degree at every corner, amplifier match as in R3.
+     - ``sparam`` phase_spread_deg
+   * - R12
+     - A bisection offset run of 30 samples and five whole-channel transients overrun the 30-minute CI target.
+     - medium
+     - One 40 ns two-level transient a sample, and a CPU budget of 5 minutes a calibration corner.
+     - CPU times in the README
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The port table let rst_n rise 1 us after the supply while bias_ptat may take 5 us to start. A search run on an unbiased channel reads meaningless decisions and can lock code 31 with cal_done set.
+     - high
+     - rst_n must be held low until 10 us after vdd reaches 1.14 V (the port table states it). The controller cannot see the bias, so the rule sits with the system.
+     - not built yet: a run from the supply ramp through calibration is on the pending list
+   * - S2
+     - rppd and cmim are separate corners. With rppd +10 % and cmim -10 % the pad's RC stays put while 20 log\|1+Gamma_in\| moves 0.4 dB, and the settled error reaches +0.65 dB. The sign-off corners pair res and cap in one direction.
+     - high
+     - Open. det_pad still ends in a series-cmim, shunt-rppd section, and with the detector's input in its shunt leg it runs near omega R C = 3.7 rather than 1.8. A series coil with the shunt rppd, which follows rppd alone, is the candidate fix.
+     - not built yet: calibration at opposite res and cap corners is on the pending list
+   * - S3
+     - settle_us taken against the run's own final current passes when bias_ptat stays in its zero-current state, because the final value is then the leakage.
+     - high
+     - The start-up testbench compares against the intended operating-point current at that corner, and a ramp that ends outside 5 % of it fails.
+     - ``startup``

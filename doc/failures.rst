@@ -1,0 +1,70 @@
+Design failures
+===============
+
+Each failure met while designing the channel is kept here with its cause and fix. Figures name the testbench and corner that showed them, and all are from schematic simulation.
+
+Amplifier
+---------
+
+Unstable bare pair
+   The npn13G2 pair alone at 5 mA a side has a stability factor of 0.22 at 30 GHz. A collector shunt rppd that lifts it above 1 takes most of the gain. Fixed with an rppd base stopper and 6.5 fF cmim cross-coupled from each collector to the opposite base, which neutralise the base-collector capacitance.
+
+Oscillation at the fast corners
+   With a 22 ohm base stopper ``block_amp`` gives mu of 0.80 (differential) and 0.73 (common mode) at ff_cold and 0.95 (common mode) at ff_hot. A 30 ohm stopper was stable at every corner in a trial but cost 1.6 dB of gain at tt and detuned the input match to -15 dB. Open: the input match must be redone around the larger stopper.
+
+Mirror ratio
+   The 10:1 area mirror gives 9.76 mA in the pair for 0.50 mA of reference at tt, because the pair's base current and the stopper drop are not in the reference. The reference current was trimmed through the bias resistor (27 to 30 um) rather than the area ratio.
+
+Bias
+----
+
+Start-up check that cannot fail
+   A weak-inversion beta-multiplier starts from leakage in simulation even with its start-up branch removed, so removing the branch does not prove that ``startup`` can fail. The testbench was shown to fail with a 1 Mohm leak that holds the core off, and to pass with the same leak and the real start-up branch.
+
+Attenuator
+----------
+
+Switch loss and capacitance
+   The sg13_lv switches give 0.60 to 0.74 kohm um of on-resistance at 1.2 V of gate drive, against the 0.45 kohm um that the plan assumed, and each um of width adds 0.56 to 0.71 fF of junction capacitance to vss. Every bypass section loses 1.0 to 1.5 dB in its through state, and the top-code loss is 4.76 dB at tt in ``block_att`` against the 2.8 dB budget. No bypass width gave a top-code \|Sdd11\| better than -9.5 dB, and an isolated-body switch only reached -9.8 dB. Open: the top-gain budget needs inductive compensation of the switches or fewer series switches.
+
+Shunt arms that follow the sheet resistance
+   Pi sections hold their loss within 0.3 % for +-10 % of rppd sheet resistance, while plain shunt arms follow it almost one for one. The 3 to 4, 7 to 8 and 15 to 16 steps moved by about 0.13 dB over the corners. Fixed with a series cmim in each shunt arm, because cmim and rppd move together in every corner of the kit, and by giving each switch the same share of its section's loss so that on-resistance drift scales every step alike. ``block_att`` then holds every step within 0.5 +- 0.08 dB at the five corners.
+
+Phase of the shunt sections
+   Tuning every section alone to within 0.05 degree of phase between its states gave 4.3 degrees of spread in the chain at tt, because a shunt arm's phase depends on the impedance around it. The sections were tuned in the chain instead.
+
+Slow gates on floating switch nodes
+   With 30 kohm rhigh biasing the floating switch nodes, the channel charge held a gate up for 5 ns. The bias rhigh is 2 um long (about 6 kohm).
+
+Detectors and comparator
+------------------------
+
+Drive against port loading
+   Twelve unit bases and the tap capacitor come to about 80 fF a side, and the coil (Q = 15) and base resistance make about 1.5 mS of loss there. The real input conductance is that loss times the square of the step-up ratio, so 50 mV at the bases costs about 3 dB of port loading and 0.3 dB of loading allows almost no step-up. The first cut reaches 41 mV at the bases with 1.67 dB of loading at tt (``detector``). Open: drive, loading and the amplifier's gain need a new budget.
+
+Step-up ratio over the corners
+   The resonant step-up gives 2.3 at tt and about 1.5 at the wcs and bcs corners, so the slope at ss_hot is 11.8 mV/dB against 15. Open.
+
+Settling tail
+   The collector step coupled through the 24 base-collector capacitances into the bias node and recovered slowly (12.5 ns to 2 %). Fixed with an NMOS cascode and a 500 ohm bias feed, for 6 ns.
+
+Comparator stuck at one
+   A NAND output latch loaded the two StrongARM outputs unequally, by its own state, and the comparator read 1 at +-1 mV. Fixed with inverters on both outputs ahead of a NOR latch.
+
+Preamplifier gain
+   A 16/1 pair in strong inversion gave a gain of 3.45. Fixed with a 32/0.5 pair and 5 kohm loads (5.07 at tt).
+
+Channel
+-------
+
+Balance of the loop
+   The plan's pad ratio of 3.25 dB assumed a small input reflection. In the channel 20 log\|1+Sdd11\| is -1.5 to -2.0 dB over the settling codes at tt (``sparam``), because the input detector's tap and the attenuator load the port. The pad's series resistors were lengthened from 1.3 to 2.27 um, which puts the nominal flip of the loop at a port ratio of 5.3 dB (``offset`` without mismatch). That places the balance between codes 27 and 28 at tt.
+
+Calibration run time
+   With a 1 ps maximum step over the whole 160 ns the calibration testbench had not finished after 30 minutes of one core at tt, and without a maximum step it took smaller steps still (about 100,000 points in 70 ns). The run was shortened to 148 ns with reset released at 8 ns and a 2 ps maximum step, and the testbench may run for 60 minutes. Open: the plan's 5 minutes a corner is not met.
+
+Ideal source in the offset testbench
+   The first offset testbench found the StrongARM's own offset with a behavioural source in series between cmp_pre and cmp_sa, and fed the bias from ideal current sources. Fixed: the output tone now ramps through the balance while cmp_sa is clocked at 1 GHz, the preamplifier output is read at the flip edge, and bias_ptat feeds every block.
+
+Testbench control scripts
+   A ``>`` inside a ``let`` in an ngspice control block is taken as an output redirect and voids the run. Comparisons use ``gt``.
