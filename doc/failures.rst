@@ -25,7 +25,7 @@ Attenuator
 ----------
 
 Switch loss and capacitance
-   The sg13_lv switches give 0.60 to 0.74 kohm um of on-resistance at 1.2 V of gate drive, against the 0.45 kohm um that the plan assumed, and each um of width adds 0.56 to 0.71 fF of junction capacitance to vss. Every bypass section loses 1.0 to 1.5 dB in its through state, and the top-code loss is 4.76 dB at tt in ``block_att`` against the 2.8 dB budget. No bypass width gave a top-code \|Sdd11\| better than -9.5 dB, and an isolated-body switch only reached -9.8 dB. Open: the top-gain budget needs inductive compensation of the switches or fewer series switches.
+   The sg13_lv switches give 0.60 to 0.74 kohm um of on-resistance at 1.2 V of gate drive, against the 0.45 kohm um of the budget, and each um of width adds 0.56 to 0.71 fF of junction capacitance to vss. Every bypass section loses 1.0 to 1.5 dB in its through state, and the top-code loss is 4.76 dB at tt in ``block_att`` against the 2.8 dB budget. No bypass width gave a top-code \|Sdd11\| better than -9.5 dB, and an isolated-body switch only reached -9.8 dB. Open: the top-gain budget needs inductive compensation of the switches or fewer series switches.
 
 Shunt arms that follow the sheet resistance
    Pi sections hold their loss within 0.3 % for +-10 % of rppd sheet resistance, while plain shunt arms follow it almost one for one. The 3 to 4, 7 to 8 and 15 to 16 steps moved by about 0.13 dB over the corners. Fixed with a series cmim in each shunt arm, because cmim and rppd move together in every corner of the kit, and by giving each switch the same share of its section's loss so that on-resistance drift scales every step alike. ``block_att`` then holds every step within 0.5 +- 0.08 dB at the five corners.
@@ -58,13 +58,16 @@ Channel
 -------
 
 Balance of the loop
-   The plan's pad ratio of 3.25 dB assumed a small input reflection. In the channel 20 log\|1+Sdd11\| is -1.5 to -2.0 dB over the settling codes at tt (``sparam``), because the input detector's tap and the attenuator load the port. The pad's series resistors were lengthened from 1.3 to 2.27 um, which puts the nominal flip of the loop at a port ratio of 5.3 dB (``offset`` without mismatch). That places the balance between codes 27 and 28 at tt.
+   The budgeted pad ratio of 3.25 dB assumed a small input reflection. In the channel 20 log\|1+Sdd11\| is -1.5 to -2.0 dB over the settling codes at tt (``sparam``), because the input detector's tap and the attenuator load the port. The pad's series resistors were lengthened from 1.3 to 2.27 um, which puts the nominal flip of the loop at a port ratio of 5.3 dB (``offset`` without mismatch). That places the balance between codes 27 and 28 at tt.
 
 Calibration run time
-   With a 1 ps maximum step over the whole 160 ns the calibration testbench had not finished after 30 minutes of one core at tt, and without a maximum step it took smaller steps still (about 100,000 points in 70 ns). The run was shortened to 148 ns with reset released at 8 ns and a 2 ps maximum step, and the testbench may run for 60 minutes. Open: the plan's 5 minutes a corner is not met.
+   With a 1 ps maximum step over the whole 160 ns the calibration testbench had not finished after 30 minutes of one core at tt, and without a maximum step it took smaller steps still (about 100,000 points in 70 ns). The run was shortened to 148 ns with reset released at 8 ns and a 2 ps maximum step, and the testbench may run for 60 minutes. Open: the budget of 5 minutes a corner is not met.
 
 Ideal source in the offset testbench
    The first offset testbench found the StrongARM's own offset with a behavioural source in series between cmp_pre and cmp_sa, and fed the bias from ideal current sources. Fixed: the output tone now ramps through the balance while cmp_sa is clocked at 1 GHz, the preamplifier output is read at the flip edge, and bias_ptat feeds every block.
 
 Testbench control scripts
    A ``>`` inside a ``let`` in an ngspice control block is taken as an output redirect and voids the run. Comparisons use ``gt``.
+
+Transient gain against S-parameters
+   At tt the calibration settles on code 27 and its transient reads 3.40 dB of gain, where ``sparam`` gives 3.15 dB for the same code at 30 GHz. Both use 100 ohm differential terminations, though the transient leaves the output common mode open. Open: the cause is not found, so the gain error of the calibration run may read up to 0.25 dB high.

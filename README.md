@@ -13,7 +13,30 @@ rf_in(p/n) ---+--[ att5: 8 | 4 | 2 | 1 | 0.5 dB ]--[ C | L  amp_pair  L | C ]--+
                                 +--> tone_en, cal_done
 ```
 
-RESULTS
+## Results
+
+Every figure below is from schematic simulation (no layout is drawn yet), from `signoff sim signoff/kavga.toml BENCH --corner CORNER` runs made while the channel was brought up. The CI run of `signoff run` repeats them and prints its own table. Figures that miss a limit are listed in `signoff/pending`.
+
+| Row | Limit | tt | Worst corner | Run |
+|---|---|---|---|---|
+| top_gain, 28 to 32 GHz | at least 5 dB | 5.08 dB | 2.31 dB (ss_hot) | sparam, schematic |
+| low_gain, 30 GHz | at most 1 dB | -10.46 dB | -6.21 dB (ff_cold) | sparam, schematic |
+| phase_spread, 30 GHz | at most 6 deg | 3.01 deg | 4.03 deg (ss_cold) | sparam, schematic |
+| input_match, 28 to 32 GHz | at most -7 dB | -7.21 dB | -6.53 dB (ff_hot) | sparam, schematic |
+| stability (Sdd mu) | at least 1 | 1.119 | 1.112 (ss_hot) | sparam, schematic |
+| stability_cm (Scc mu) | at least 1 | 1.121 | 1.115 (ss_hot) | sparam, schematic |
+| cal_error_typ | within 0.5 dB | +0.40 dB (code 27) | | calibration, schematic |
+| cal_cycles | at most 16 | 13 | | calibration, schematic |
+| power | at most 18 mW | 13.15 mW | | calibration, schematic |
+| det_settle | at most 20 ns | 6.70 ns | | detector, schematic |
+| loop_offset, 3 sigma about the mean | within 1.0 dB | 0.78 dB (mean +0.002 dB, sigma 0.26 dB, first 20 of 30 samples) | | offset, schematic |
+| startup | at most 5 us | 0.15 us | 0.21 us (ss_cold) | startup, schematic |
+| p1db, stretch | at least -10 dBm | +19.9 dBm | | compression, schematic |
+| noise_figure, stretch | at most 8 dB | 12.4 dB | | noise, schematic |
+
+The channel steps at 30 GHz span 0.415 to 0.809 dB at tt (sparam step_min_db and step_max_db), and 20 log\|1+Sdd11\| moves by 0.71 dB over codes 12 to 29 (match_term_db). The calibration's transient reads the settled code 27 at 3.40 dB, while the S-parameters of the same code give 3.15 dB. The cause of that 0.25 dB difference has not been found, so the tt gain error carries that much doubt.
+
+CPU time of one run on one core at tt, measured with `time` on `signoff sim`: sparam 13 s, calibration about 40 minutes, detector 7 minutes, offset about 2.5 minutes a sample (30 samples), startup 17 s, compression 1.8 minutes, noise 2.5 s.
 
 ## Use
 
