@@ -26,7 +26,8 @@ Every figure below is from schematic simulation (no layout is drawn yet), from `
 | stability (Sdd mu) | at least 1 | 1.119 | 1.112 (ss_hot) | sparam, schematic |
 | stability_cm (Scc mu) | at least 1 | 1.121 | 1.115 (ss_hot) | sparam, schematic |
 | cal_error_typ | within 0.5 dB | +0.40 dB (code 27) | | calibration, schematic |
-| cal_cycles | at most 16 | 13 | | calibration, schematic |
+| cal_error | within 0.5 dB | +0.40 dB (code 27) | +0.91 dB (ff_hot, code 23) | calibration, schematic |
+| cal_cycles | at most 16 | 13 | 13 (every corner) | calibration, schematic |
 | power | at most 18 mW | 13.15 mW | | calibration, schematic |
 | det_settle | at most 20 ns | 6.70 ns | | detector, schematic |
 | loop_offset, 3 sigma about the mean | within 1.0 dB | 0.78 dB (mean +0.002 dB, sigma 0.26 dB, first 20 of 30 samples) | | offset, schematic |
@@ -36,7 +37,7 @@ Every figure below is from schematic simulation (no layout is drawn yet), from `
 
 The channel steps at 30 GHz span 0.415 to 0.809 dB at tt (sparam step_min_db and step_max_db), and 20 log\|1+Sdd11\| moves by 0.71 dB over codes 12 to 29 (match_term_db). The calibration's transient reads the settled code 27 at 3.40 dB, while the S-parameters of the same code give 3.15 dB. The cause of that 0.25 dB difference has not been found, so the tt gain error carries that much doubt.
 
-CPU time of one run on one core at tt, measured with `time` on `signoff sim`: sparam 13 s, calibration about 40 minutes, detector 7 minutes, offset about 2.5 minutes a sample (30 samples), startup 17 s, compression 1.8 minutes, noise 2.5 s.
+Time of one run on one core at tt, from `signoff sim` runs that shared the machine with other runs: sparam 13 s, calibration about 40 minutes of wall time, detector 7 minutes, offset about 2.5 minutes a sample (30 samples), startup 17 s, compression 1.8 minutes, noise 2.5 s.
 
 ## Use
 
@@ -52,6 +53,23 @@ CPU time of one run on one core at tt, measured with `time` on `signoff sim`: sp
 | Icarus Verilog | compiles the controller for co-simulation |
 | `signoff` | the project's sign-off; only its last line SIGNOFF PASS is signed off |
 | Python 3 with NumPy and pytest | the S-parameter figures and their tests |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| rf_inp, rf_inn | input | RF input, 100 ohm differential, DC at vss (the source must be AC-coupled or sit at 0 V) |
+| rf_outp, rf_outn | output | RF output, 100 ohm differential, AC-coupled |
+| vdd, vss | supply | 1.14 to 1.26 V, ground |
+| clk | input | 100 MHz calibration clock |
+| rst_n | input | active-low reset, asserted asynchronously and released through a two-flop synchroniser. It must stay low until 10 us after vdd reaches 1.14 V, so that the bias has started before a search. |
+| cal_en | input | 1 runs a calibration on its rising edge or on the first clock after reset release, 0 applies code_in |
+| code_in[4:0] | input | external gain code |
+| code[4:0] | output | code applied to the attenuator, 00000 during reset |
+| tone_en | output | requests the -20 dBm, 30 GHz calibration tone |
+| cal_done | output | the calibrated code is written |
+
+A search takes two clock cycles a bit. The comparator decides on the falling edge 1.5 cycles after each write, and the decision is written with the next trial on the following rising edge, so the last code, cal_done and the fall of tone_en appear together 13 rising edges after rst_n rises.
 
 ## Files
 
