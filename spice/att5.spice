@@ -1,13 +1,6 @@
-* att5: the 5-bit differential step attenuator, 0.5 dB steps over 15.5 dB
-* Code bit i = 1 switches section i out (b = vdd turns the bypass on and the shunt arms off),
-* so code 31 is the top gain and code 0 is 15.5 dB lower.
-*
-* Order, input to output: 2 | 0.5 | 8 | 1 | 4 dB.
-* The 0.5 and 1 dB sections are shunt arms with no series element, so they are the two
-* unmatched sections; each sits between two matched pi sections, never next to the other,
-* which keeps their reflections from adding and from pulling each other's step. The 8 dB
-* section, whose bypass switches carry the most capacitance, sits in the middle, away from
-* both the port and the amplifier input.
+* order 2 | 0.5 | 8 | 1 | 4 dB: the two shunt-only sections never sit side by side, so their
+* reflections neither add nor pull each other's step, and the 8 dB section with the largest
+* switch capacitance stays away from the port and the amplifier
 .include ../build/att_p5.spice
 .include ../build/att_1.spice
 .include ../build/att_2.spice
@@ -15,7 +8,7 @@
 .include ../build/att_8.spice
 
 .subckt att5 inp inn outp outn b4 b3 b2 b1 b0 bn4 bn3 bn2 bn1 bn0 vss
-* 5 kohm rppd from each input pin to vss: holds the RF line at vss for DC
+* holds the rf line at vss for dc
 xrdcp inp vss vss rppd w=0.5e-6 l=9.45e-6 m=1 b=0
 xrdcn inn vss vss rppd w=0.5e-6 l=9.45e-6 m=1 b=0
 x2 inp inn n1p n1n b2 bn2 vss att_2
