@@ -40,8 +40,8 @@ xdut rf_inp rf_inn rf_outp rf_outn vdd 0 clk rst_n cal_en code_in4 code_in3 code
 + code4 code3 code2 code1 code0 tone_en cal_done kavga
 
 .control
-* the xspice bridges cut trtol to 1 for the whole circuit, which halves the step for
-* no gain in accuracy at 30 ghz, so the usual tolerance is restored
+* the xspice bridges cut trtol to 1 for the whole circuit, which halves the step with
+* no change in the 30 ghz amplitude, so the usual tolerance is restored
 option xtrtol=7
 save v(rf_outp) v(rf_outn) v(emf_p) v(emf_n) v(rst_n) v(cal_done) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd)
 tran 1p 148n 0 2p

@@ -61,7 +61,7 @@ Balance of the loop
    The budgeted pad ratio of 3.25 dB assumed a small input reflection. In the channel 20 log\|1+Sdd11\| is -1.5 to -2.0 dB over the settling codes at tt (``sparam``), because the input detector's tap and the attenuator load the port. The pad's series resistors were lengthened from 1.3 to 2.27 um, which puts the nominal flip of the loop at a port ratio of 5.3 dB (``offset`` without mismatch). That places the balance between codes 27 and 28 at tt.
 
 Calibration run time
-   With a 1 ps maximum step over the whole 160 ns the calibration testbench had not finished after 30 minutes of one core at tt, and without a maximum step it took smaller steps still (about 100,000 points in 70 ns). The run was shortened to 148 ns with reset released at 8 ns and a 2 ps maximum step, and the testbench may run for 60 minutes. Open: the budget of 5 minutes a corner is not met.
+   With a 1 ps maximum step over the whole 160 ns the calibration testbench had not finished after 30 minutes of one core at tt, and without a maximum step it took smaller steps still (about 100,000 points in 70 ns). The run was shortened to 148 ns with reset released at 8 ns and a 2 ps maximum step, and the testbench may run for 60 minutes. The XSPICE bridges of the controller make ngspice cut trtol to 1 for the whole circuit. Restoring 7 with ``xtrtol`` took a 50 ns probe at tt from 5.1 to 3.5 minutes with the same output amplitude to 0.01 %. The full run with that option has not been timed. Open: the budget of 5 minutes a corner is not met.
 
 Ideal source in the offset testbench
    The first offset testbench found the StrongARM's own offset with a behavioural source in series between cmp_pre and cmp_sa, and fed the bias from ideal current sources. Fixed: the output tone now ramps through the balance while cmp_sa is clocked at 1 GHz, the preamplifier output is read at the flip edge, and bias_ptat feeds every block.
