@@ -44,10 +44,13 @@ signoff: build
 
 test: build unit signoff
 
-BLOCKS := block_att block_att_cells block_amp block_cmp
+BLOCKS := att:block_att att:block_att_cells amp:block_amp sense:block_cmp
 
 blocks: build
-	@for bench in $(BLOCKS); do signoff sim benches/blocks.toml $$bench --corner $(or $(CORNER),tt) --out build/signoff/$$bench || exit 1; done
+	@for item in $(BLOCKS); do \
+	  config=$${item%%:*}; bench=$${item#*:}; \
+	  signoff sim benches/$$config.toml $$bench --corner $(or $(CORNER),tt) --out build/signoff/$$bench || exit 1; \
+	done
 
 clean:
 	rm -rf build

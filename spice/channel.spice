@@ -2,6 +2,7 @@
 .include coil.spice
 .include vga_core.spice
 .include amp_coils.spice
+.include sense.spice
 
 .subckt channel rf_inp rf_inn rf_outp rf_outn vdd vss clk code4 code3 code2 code1 code0 cmp_out
 
@@ -16,15 +17,8 @@ xdrv0 code0 b0 bn0 vdd vss sw_drv
 xcore rf_inp rf_inn rf_outp rf_outn b4 b3 b2 b1 b0 bn4 bn3 bn2 bn1 bn0 basep basen collp colln bias vdd vss vga_core
 xcoils basep basen collp colln bias vdd vss amp_coils
 
-* level detection
-* both references share one net, so their mismatch is common to the two detectors
-xdet_in rf_inp rf_inn det_in idet vdd vss det_sq
-xpad rf_outp rf_outn padp padn vss det_pad
-xdet_out padp padn det_out idet vdd vss det_sq
+* level detection and comparison
+xsense rf_inp rf_inn rf_outp rf_outn clk cmp_out vbp vdd vss sense
 
-* comparison, cmp_out high when the output detector sees more
-xpre det_in det_out prep pren icmp vdd vss cmp_pre
-xlatch prep pren clk cmp_out vdd vss cmp_sa
-
-xbias vdd vss bias idet idet icmp bias_ptat
+xbias vdd vss bias vbp bias_ptat
 .ends channel

@@ -7,23 +7,21 @@ E {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {opin.sym} -400 -340 0 0 {name=p3 lab=iamp}
-C {opin.sym} -400 -310 0 0 {name=p4 lab=idet1}
-C {opin.sym} -400 -280 0 0 {name=p5 lab=idet2}
-C {opin.sym} -400 -250 0 0 {name=p6 lab=icmp}
+C {opin.sym} -400 -310 0 0 {name=p4 lab=vbp}
 T {beta multiplier core} 0 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -160 0 0 {name=M3 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -190 0 0 {name=p7 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 -160 0 0 {name=p8 sig_type=std_logic lab=gate_p}
-C {lab_pin.sym} 20 -130 0 0 {name=p9 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} -20 -160 0 0 {name=p8 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 20 -130 0 0 {name=p9 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 -160 0 0 {name=p10 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -160 0 0 {name=M4 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -190 0 0 {name=p11 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 280 -160 0 0 {name=p12 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 280 -160 0 0 {name=p12 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 320 -130 0 0 {name=p13 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 320 -160 0 0 {name=p14 sig_type=std_logic lab=vdd}
 T {same unit as every output} 390 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 l=0.5u w=20u ng=4 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=p15 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 20 -30 0 0 {name=p15 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -20 0 0 0 {name=p16 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 20 30 0 0 {name=p17 sig_type=std_logic lab=source}
 C {lab_pin.sym} 20 0 0 0 {name=p18 sig_type=std_logic lab=vss}
@@ -51,35 +49,19 @@ C {lab_pin.sym} 580 0 0 0 {name=p30 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 620 30 0 0 {name=p31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=p32 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M7 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 0 {name=p33 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 920 -30 0 0 {name=p33 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 880 0 0 0 {name=p34 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 920 30 0 0 {name=p35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 0 0 0 {name=p36 sig_type=std_logic lab=vss}
-T {pulls gate_p down until the core conducts} 990 -10 0 0 0.2 0.2 {}
-T {outputs, current out of each pin} 0 260 0 0 0.2 0.2 {}
+T {pulls vbp down until the core conducts} 990 -10 0 0 0.2 0.2 {}
+T {amplifier reference} 0 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 360 0 0 {name=M8 l=1u w=8u ng=2 m=50 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 0 {name=p37 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 360 0 0 {name=p38 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} -20 360 0 0 {name=p38 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 390 0 0 {name=p39 sig_type=std_logic lab=iamp}
 C {lab_pin.sym} 20 360 0 0 {name=p40 sig_type=std_logic lab=vdd}
 T {0.5 mA, near weak inversion for 0.17 V of headroom} 90 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 360 0 0 {name=M9 l=1u w=8u ng=2 m=3 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 330 0 0 {name=p41 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 280 360 0 0 {name=p42 sig_type=std_logic lab=gate_p}
-C {lab_pin.sym} 320 390 0 0 {name=p43 sig_type=std_logic lab=idet1}
-C {lab_pin.sym} 320 360 0 0 {name=p44 sig_type=std_logic lab=vdd}
-T {30 uA, the two detector references share one net} 390 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 360 0 0 {name=M10 l=1u w=8u ng=2 m=3 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 330 0 0 {name=p45 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 360 0 0 {name=p46 sig_type=std_logic lab=gate_p}
-C {lab_pin.sym} 620 390 0 0 {name=p47 sig_type=std_logic lab=idet2}
-C {lab_pin.sym} 620 360 0 0 {name=p48 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 360 0 0 {name=M11 l=1u w=8u ng=2 m=5 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 330 0 0 {name=p49 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 880 360 0 0 {name=p50 sig_type=std_logic lab=gate_p}
-C {lab_pin.sym} 920 390 0 0 {name=p51 sig_type=std_logic lab=icmp}
-C {lab_pin.sym} 920 360 0 0 {name=p52 sig_type=std_logic lab=vdd}
 C {capa.sym} 1200 -160 0 0 {name=C1 value=10f}
-C {lab_pin.sym} 1200 -190 0 0 {name=p53 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 1200 -190 0 0 {name=p53 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1200 -130 0 0 {name=p54 sig_type=std_logic lab=vss}
-T {wire estimate, gate line to the outputs} 1290 -170 0 0 0.2 0.2 {}
+T {wire estimate, gate line to the mirrors} 1290 -170 0 0 0.2 0.2 {}
