@@ -4,7 +4,7 @@ kavga start-up calibration at 30 ghz, whole channel as transistors with its cont
 * -20 dbm available from 100 ohm differential: emf = sqrt(8 * 100 * 10u)
 .param tone_emf = 89.44m
 .param f_tone = 30g
-.param t_release = 8n
+.param t_release = 1n
 .param period = 10n
 .csparam supply={vdd}
 
@@ -43,8 +43,12 @@ xdut rf_inp rf_inn rf_outp rf_outn vdd 0 clk rst_n cal_en code_in4 code_in3 code
 * the xspice bridges cut trtol to 1 for the whole circuit, which halves the step with
 * no change in the 30 ghz amplitude, so the usual tolerance is restored
 option xtrtol=7
+
+* gear damps the 30 ghz tone by up to 0.95 db at a fast corner, trapezoidal at 0.5 ps
+* stays within 0.03 db of .ac (tran_check)
+option method=trap
 save v(rf_outp) v(rf_outn) v(emf_p) v(emf_n) v(rst_n) v(cal_done) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd)
-tran 1p 148n 0 2p
+tran 1p 141n 0 0.5p
 
 meas tran t_reset when v(rst_n)=0.6 rise=1
 meas tran t_done when v(cal_done)=0.6 rise=1

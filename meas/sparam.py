@@ -11,6 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
+from meas import wrdata
+from meas.wrdata import DataError
+
 PORTS = 4
 CODES = 32
 TOP, LOW = 31, 0
@@ -26,36 +29,9 @@ MIXED = np.array([[1, 0, -1, 0],
                   [0, 1, 0, 1]]) / math.sqrt(2)
 
 
-class DataError(ValueError):
-    pass
-
-
 def read_wrdata(path):
     """Frequencies and the 4x4 S-matrix at each, from wrdata of S_1_1 .. S_4_4 in row order."""
-    path = Path(path)
-    if not path.is_file():
-        raise DataError(f"{path}: no such file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            rows.append([float(word) for word in line.split()])
-        except ValueError:
-            raise DataError(f"{path}:{number}: not a row of numbers") from None
-    # wrdata repeats the scale before every complex vector: f re im, 16 times
-    width = 3 * PORTS * PORTS
-    if not rows or any(len(row) != width for row in rows):
-        raise DataError(f"{path}: expected {width} columns on every row")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise DataError(f"{path}: holds a value that is not finite")
-    frequency = data[:, 0]
-    if np.any(np.abs(data[:, 0::3] - frequency[:, None]) > 1e-6 * np.abs(frequency[:, None]) + 1e-3):
-        raise DataError(f"{path}: the vectors do not share one frequency scale")
-    if np.any(np.diff(frequency) <= 0):
-        raise DataError(f"{path}: frequencies do not rise")
-    values = data[:, 1::3] + 1j * data[:, 2::3]
+    frequency, values = wrdata.read(path, PORTS * PORTS)
     return frequency, values.reshape(len(frequency), PORTS, PORTS)
 
 
