@@ -8,14 +8,14 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all build netlist rtl test unit signoff blocks clean
+.PHONY: all build netlist rtl test unit signoff blocks powerup clean
 
 all: build
 	signoff sim signoff/kavga.toml calibration --corner tt | grep -E 'settled_code|gain_error_db|row cal_error'
 
 build: netlist rtl
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/vga_core.spice
 
 rtl: build/rtl/kavga_cosim.vvp
 
@@ -29,6 +29,13 @@ build/%.spice: xschem/%.sch | build/home/.xschem
 	  --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' -o build -N $*.spice.raw $<
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/$*.spice.raw > $@
 	rm -f build/$*.spice.raw
+
+# the drawn core's schematic for lvs: its leaves without their wire-load estimates
+CORE_LEAVES := att_8 att_4 att_2 att_1 att_p5 amp_pair
+
+build/vga_core.spice: spice/vga_core.spice spice/att5.spice $(CORE_LEAVES:%=build/%.spice)
+	{ for leaf in $(CORE_LEAVES); do sed '/^C[0-9]* /d' build/$$leaf.spice; done; \
+	  sed '/^\.include/d' spice/att5.spice; sed '/^\.include/d' spice/vga_core.spice; } > $@
 
 build/home/.xschem:
 	mkdir -p $@
@@ -50,6 +57,13 @@ blocks: build
 	@for item in $(BLOCKS); do \
 	  config=$${item%%:*}; bench=$${item#*:}; \
 	  signoff sim benches/$$config.toml $$bench --corner $(or $(CORNER),tt) --out build/signoff/$$bench || exit 1; \
+	done
+
+# supply ramp through reset release and a coarse calibration, then the converged calibration
+powerup: build
+	@for corner in tt ss_cold; do \
+	  signoff sim benches/powerup.toml powerup --corner $$corner --out build/signoff/powerup_$$corner || exit 1; \
+	  signoff sim signoff/kavga.toml calibration --corner $$corner --out build/signoff/calibration_$$corner || exit 1; \
 	done
 
 clean:

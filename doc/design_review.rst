@@ -103,3 +103,91 @@ Second review
      - high
      - The start-up testbench compares against the intended operating-point current at that corner, and a ramp that ends outside 5 % of it fails.
      - ``startup``
+
+Measurements of the first build
+-------------------------------
+
+The first build, whole channel at typical, was measured with plain .ac of the channel at 30 GHz at every code, with and without the input detector's tap, with transients at fixed codes under several integration settings, and with calibration transients. Each row gives the failing case found and the change made to the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - B1
+     - bias_ptat was a weak-inversion beta multiplier, not PTAT. The amplifier ran 4.42 mA a side at ss_hot, 4.88 mA at tt and 7.40 mA at ff_hot, top-code gain spanned 2.8 to 9.5 dB over the corners and crossings, and at ss_hot the search ran out of range at code 31.
+     - high
+     - An npn13G2 delta-Vbe/R core, with the amplifier reference held within 5 % of its T/R law.
+     - ``bias`` (project row), ``sparam`` and ``calibration`` at every corner, ``balance`` at the crossings
+   * - B2
+     - The input detector's resonant step-up loaded rf_in by 2.1 dB at 30 GHz and moved 20 log\|1+Gamma_in\| by 1.45 dB over the corners and crossings.
+     - high
+     - Each detector is driven through its own buffer, whose power comes from the supply.
+     - ``balance`` port_term_span_db, ``sparam`` top_gain_db and s11_max_db
+   * - B3
+     - 20 log\|1+Gamma_in\| jumped 0.84 dB between codes 23 and 24 at tt even without the tap.
+     - high
+     - See C1.
+     - ``balance`` loop steps at every corner and crossing
+   * - B4
+     - The calibration transient read the 30 GHz gain up to 0.95 dB low at ff_cold with gear and a 2 ps step, while tt read correctly. Converged reruns moved ff_hot from +0.58 to +0.98 dB.
+     - high
+     - Every RF transient uses one integration setting, shown against .ac at every corner.
+     - ``tran_check`` (project rows tran_top and tran_mid), ``calibration``
+   * - B5
+     - Channel steps at 30 GHz were 0.42 to 0.80 dB at tt and 0.94 dB at a crossing, at the carries.
+     - medium
+     - Steps of 0.5 +- 0.06 dB near balance and 0.5 +- 0.1 dB elsewhere.
+     - ``sparam`` step figures, ``balance`` near_step figures
+   * - B6
+     - CI took 57.5 minutes, of which the planted pad fault's rerun of the tt calibration took 19.
+     - medium
+     - Faults aim at short benches, the pad fault at the balance row.
+     - CI time in the README
+   * - B7
+     - The README's results table was not the landed design's (5.08 against 5.33 dB of top-code gain).
+     - low
+     - The README's table is taken from the CI run and names it.
+     - README
+   * - B8
+     - The compression sweep reached +20 dBm, 4.5 V peak across the input, where no sg13_lv device is rated.
+     - low
+     - The sweep stops at the devices' rating and says where.
+     - ``compression`` (stretch)
+
+Review of the second revision
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - C1
+     - A shunt-only arm at the port changes only the port voltage, which the input detector also sees. Where bit 0 toggled, the loop's ratio moved 0.21 dB for a 0.46 dB change of S21, and at 23 to 24 it moved 1.43 dB for 0.80 dB.
+     - high
+     - Bridged-T 0.5 and 1 dB sections that hold their input near 100 ohm in both states. The balance bench prints the steps that the loop sees.
+     - ``balance`` loop steps and port_term_span_db, ``calibration``
+   * - C2
+     - A passive tap light enough for the port term cannot drive the detectors for the offset budget. At 0.8 dB of loading the first build's 0.69 dB of offset becomes at least 1.45 dB.
+     - high
+     - A buffer ahead of each detector, powered from the supply, with a high input impedance.
+     - ``offset`` (30 samples), ``balance``, ``calibration`` power_mw
+   * - C3
+     - A PTAT current holds gm but not gm/(1+gm re). At gm re = 0.69 the effective gm spreads 3.7 dB over the corners, and ss_cold becomes the gain floor.
+     - medium
+     - gm re kept small in the pair, and the 15 to 16 carry held to the near-balance step tolerance.
+     - ``bias``, ``sparam`` at every corner, ``balance``
+   * - C4
+     - The converged integrator costs 1.5 times the 22-minute calibration corner, and all benches come to about 285 CPU-minutes.
+     - medium
+     - A budget of 35 CPU-minutes a calibration corner, reset released on the first clock edge, and the measured CI time recorded.
+     - CI time in the README

@@ -14,7 +14,7 @@ xdrv1 code1 b1 bn1 vdd vss sw_drv
 xdrv0 code0 b0 bn0 vdd vss sw_drv
 
 * signal path
-xcore rf_inp rf_inn rf_outp rf_outn b4 b3 b2 b1 b0 bn4 bn3 bn2 bn1 bn0 basep basen collp colln bias vdd vss vga_core
+xcore rf_inp rf_inn rf_outp rf_outn b4 b3 b2 bn4 bn3 bn2 bn1 bn0 basep basen collp colln bias vdd vss vga_core
 xcoils basep basen collp colln bias vdd vss amp_coils
 
 * level detection and comparison
