@@ -1,0 +1,61 @@
+bias generator against its T/R law, with the amplifier and a sensing unit as loads
+.include ../spice/amp_coils.spice
+
+vdd vdd 0 {vdd}
+xbias vdd 0 iamp vbp bias_ptat
+vref iamp bias 0
+xamp inp inn bp bn cp cn outp outn bias vdd 0 amp_pair
+xcoils bp bn cp cn bias vdd 0 amp_coils
+rinp inp 0 50
+rinn inn 0 50
+routp outp 0 50
+routn outn 0 50
+
+* one sensing unit on vbp, drain 0.5 V below vdd
+vunit unit 0 {vdd-0.5}
+xunit unit vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
+
+* replica of the core resistor R1 (keep its w and l equal to R1)
+ireplica 0 replica 10u
+xreplica replica 0 0 rppd w=1u l=10.45u b=0 m=1
+btemp celsius 0 v=temper
+
+* the step response starts with the core gate line held 30 mV below its operating point
+.param vgate_start=0.6
+.ic v(xbias.vpc)={vgate_start}
+
+.control
+op
+let amp_ref_ua = i(vref)*1e6
+let vbp_unit_ua = i(vunit)*1e6
+let r_core = v(replica)/10e-6
+let kelvin = v(celsius) + 273.15
+
+* T/R law: the reference holds 168 core units and the sensing unit 4, against 8 in a core branch.
+* nf = 1.018 is the forward emission coefficient of the kit's npn13G2 at 27 C.
+let vt = 1.380649e-23*kelvin/1.602176634e-19
+let unit_law_ua = 1.018*vt*ln(8)/r_core/8*1e6
+let amp_law_ua = 168*unit_law_ua
+let ref_error_pct = (amp_ref_ua/amp_law_ua - 1)*100
+let vbp_law_ua = 4*unit_law_ua
+let vbp_error_pct = (vbp_unit_ua/vbp_law_ua - 1)*100
+let ref_headroom_v = v(vdd) - v(bias)
+print amp_ref_ua amp_law_ua ref_error_pct vbp_unit_ua vbp_error_pct ref_headroom_v
+
+* step response of the core loop
+let vgate_start = v(xbias.vpc) - 0.03
+let iref_op = i(vref)
+set iref_op = "$&iref_op"
+alterparam vgate_start = $&vgate_start
+reset
+tran 1n 4u
+let deviation = (i(vref) - $iref_op)/(i(vref)[0] - $iref_op)
+let core_overshoot_pct = -100*vecmin(deviation)
+if core_overshoot_pct lt 0
+  let core_overshoot_pct = 0
+end
+meas tran core_settle_s when deviation=0.05 fall=last
+let core_settle_ns = core_settle_s*1e9
+print core_overshoot_pct core_settle_ns
+.endc
+.end
