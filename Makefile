@@ -40,6 +40,20 @@ build/vga_core.spice: spice/vga_core.spice spice/att5.spice $(CORE_LEAVES:%=buil
 build/home/.xschem:
 	mkdir -p $@
 
+# the drawn core: npn13G2 cells from the kit's PCell, Magic's drawing, then the resistor marks
+.PHONY: layout
+layout: build/layout/vga_core.gds
+
+GDS_STEPS := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/gds_steps.py
+
+build/layout/vga_core.gds: layout/vga_core.tcl layout/gds_steps.py
+	mkdir -p build/layout
+	rm -f build/layout/vga_core_magic.gds
+	$(GDS_STEPS) -rd step=npn -rd target=build/layout/npn.gds
+	cd build/layout && magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/vga_core.tcl < /dev/null
+	$(GDS_STEPS) -rd step=marks -rd source=build/layout/vga_core_magic.gds -rd target=$@
+
 unit:
 	python3 -m pytest -q tests
 
