@@ -1,74 +1,73 @@
-detector settling and transfer at 30 GHz
-.include ../spice/amp_coils.spice
+detector settling and output level at 30 GHz
+.include ../spice/sense.spice
 
+.csparam supply = {vdd}
 vdd vdd 0 {vdd}
+* the sensing chain on its own supply, to read its power
+vdd_sense vdd_sense 0 {vdd}
+xbias vdd 0 iamp vbp bias_ptat
+* the amplifier's reference, a diode-connected unit
+vamp iamp amp_ref 0
+xamp_ref amp_ref amp_ref 0 0 npn13G2 Nx=1
 
-* 100 ohm differential port, 50 ohm source and 50 ohm termination a side
-* envelope in volts of source emf a side, 44.72 mV is -20 dBm available
-venv env 0 pwl(0 0 0.1n 17.80m 20n 17.80m 20.1n 44.72m 40n 44.72m
-+ 40.1n 14.14m 48n 14.14m 48.1n 17.80m 56n 17.80m 56.1n 22.41m 64n 22.41m
-+ 64.1n 28.21m 72n 28.21m 72.1n 35.52m 80n 35.52m 80.1n 44.72m 88n 44.72m
-+ 88.1n 56.30m 96n 56.30m 96.1n 70.88m 104n 70.88m 104.1n 89.23m 112n 89.23m
-+ 112.1n 112.3m 120n 112.3m 120.1n 141.4m 128n 141.4m)
-bsrcp emfp 0 v=v(env)*sin(2*pi*30e9*time)
-bsrcn emfn 0 v=-v(env)*sin(2*pi*30e9*time)
-rsp emfp inp 50
-rsn emfn inn 50
-rtp inp 0 50
-rtn inn 0 50
+* input port: 50 ohm source and the attenuator's 50 ohm a side
+* source emf envelope a side, 44.72 mV is -20 dBm available: -28, -20, -19 and -21 dBm
+venv env 0 pwl(0 0 0.1n 17.80m 15n 17.80m 15.1n 44.72m 35n 44.72m
++ 35.1n 50.18m 43n 50.18m 43.1n 39.86m 51n 39.86m)
+bsource_ip emf_ip 0 v = v(env) * sin(2*pi*30e9*time)
+bsource_in emf_in 0 v = -v(env) * sin(2*pi*30e9*time)
+rsource_ip emf_ip rf_inp 50
+rsource_in emf_in rf_inn 50
+rterm_ip rf_inp 0 50
+rterm_in rf_inn 0 50
 
-xdet inp inn out idet vdd 0 det_sq
+* output port near balance, the same envelope 3.53 dB up
+bsource_op emf_op 0 v = 1.5007 * v(env) * sin(2*pi*30e9*time)
+bsource_on emf_on 0 v = -1.5007 * v(env) * sin(2*pi*30e9*time)
+rsource_op emf_op rf_outp 50
+rsource_on emf_on rf_outn 50
+rterm_op rf_outp 0 50
+rterm_on rf_outn 0 50
 
-* the rest of the channel's sensing and bias, with an idle output port
-xpad idle_p idle_n pad_p pad_n 0 det_pad
-xdet_other pad_p pad_n other idet vdd 0 det_sq
-ridle_p idle_p 0 25
-ridle_n idle_n 0 25
-xpre out other pre_p pre_n icmp vdd 0 cmp_pre
-xlatch pre_p pre_n 0 cmp_out vdd 0 cmp_sa
-xbias vdd 0 bias idet idet icmp bias_ptat
-xamp amp_inp amp_inn basep basen collp colln amp_outp amp_outn bias vdd 0 amp_pair
-xcoils basep basen collp colln bias vdd 0 amp_coils
-ramp_inp amp_inp 0 50
-ramp_inn amp_inn 0 50
-ramp_outp amp_outp 0 50
-ramp_outn amp_outn 0 50
-.nodeset v(xbias.gate_n)=0.27
+* latch held in precharge
+xsense rf_inp rf_inn rf_outp rf_outn vdd_sense cmp_out vbp vdd_sense 0 sense
 
 .control
-save v(out) v(inp) v(inn) v(xdet.bp) v(xdet.bn)
-tran 0.5p 128n 0 1.5p
+option rshunt=1e12
+option method=trap
+save vdd_sense#branch v(xsense.det_out) v(xsense.det_in) v(xsense.in_drive_p) v(xsense.in_drive_n) v(rf_inp) v(rf_inn)
+tran 0.5p 51n 0 0.7p
 
-* settling after the -28 to -20 dBm step at 20 ns
-meas tran v_low avg v(out) from=19n to=20n
-meas tran v_high avg v(out) from=39n to=40n
-let error = abs(v(out) - v_high)
+* settling after the -28 to -20 dBm step at 15 ns
+let out = v(xsense.det_in)
+meas tran v_low avg out from=14n to=15n
+meas tran v_high avg out from=34n to=35n
+let error = abs(out - v_high)
 let tolerance = 0.02 * abs(v_high - v_low)
-let window = (time gt 20n) * (time lt 40n) * (error gt tolerance)
-let settle_ns = (vecmax(time * window) - 20n) * 1e9
+let window = (time gt 15n) * (time lt 35n) * (error gt tolerance)
+let settle_ns = (vecmax(time * window) - 15n) * 1e9
 print settle_ns
 
-* drive at the bases and the port at -20 dBm
-meas tran vb_pp pp v(xdet.bp) from=38n to=40n
-meas tran vp_pp pp v(inp) from=38n to=40n
-let base_mv = vb_pp / 2 * 1e3
-let port_mv = vp_pp / 2 * 1e3
-let loading_db = 20 * log10(vp_pp / 2 / 22.36m)
-print base_mv port_mv loading_db
+* output level, drive and port at -20 dBm
+let drive = v(xsense.in_drive_p) - v(xsense.in_drive_n)
+let port = v(rf_inp) - v(rf_inn)
+meas tran drive_pp pp drive from=34n to=35n
+meas tran port_pp pp port from=34n to=35n
+let drive_mv = drive_pp / 4 * 1e3
+let port_mv = port_pp / 4 * 1e3
+print drive_mv port_mv
+meas tran det_out_v avg out from=34n to=35n
 
-* transfer, -30 to -10 dBm in 2 dB steps of 8 ns
-meas tran det_out_m30 avg v(out) from=47n to=48n
-meas tran det_out_m28 avg v(out) from=55n to=56n
-meas tran det_out_m26 avg v(out) from=63n to=64n
-meas tran det_out_m24 avg v(out) from=71n to=72n
-meas tran det_out_m22 avg v(out) from=79n to=80n
-meas tran det_out_m20 avg v(out) from=87n to=88n
-meas tran det_out_m18 avg v(out) from=95n to=96n
-meas tran det_out_m16 avg v(out) from=103n to=104n
-meas tran det_out_m14 avg v(out) from=111n to=112n
-meas tran det_out_m12 avg v(out) from=119n to=120n
-meas tran det_out_m10 avg v(out) from=127n to=128n
-let det_slope_mv_db = (det_out_m22 - det_out_m18) / 4 * 1e3
-print det_slope_mv_db
+* slope around -20 dBm
+meas tran v_m19 avg out from=42n to=43n
+meas tran v_m21 avg out from=50n to=51n
+let slope_mv_db = (v_m21 - v_m19) / 2 * 1e3
+print slope_mv_db
+
+* power of the sensing chain at -20 dBm, both detectors near balance
+meas tran i_sense avg vdd_sense#branch from=34n to=35n
+let sense_mw = -i_sense * supply * 1e3
+meas tran det_other_v avg v(xsense.det_out) from=34n to=35n
+print sense_mw
 .endc
 .end

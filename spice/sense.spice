@@ -1,17 +1,19 @@
-* level detection and comparison: input and output detectors, pad, preamplifier and latch
+* level detection and comparison: input and output detector chains, preamplifier and latch
 .include coil.spice
 
 .subckt sense rf_inp rf_inn rf_outp rf_outn clk cmp_out vbp vdd vss
-* interim mirrors from the bias line, 60 and 50 ua
-xmdet idet vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=6
-xmcmp icmp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=5
+* pad on rf_out and the matching tap on rf_in
+xpad rf_outp rf_outn pad_p pad_n rf_inp rf_inn tap_p tap_n vss det_pad
 
-* both references share one net, so their mismatch is common to the two detectors
-xdet_in rf_inp rf_inn det_in idet vdd vss det_sq
-xpad rf_outp rf_outn padp padn vss det_pad
-xdet_out padp padn det_out idet vdd vss det_sq
+* input chain; the buffers share their mirror reference buf_bias, the detectors ref
+xbuf_in tap_p tap_n in_drive_p in_drive_n buf_bias vbp vdd vss det_buf
+xdet_in in_drive_p in_drive_n det_in ref vbp vdd vss det_sq
+
+* output chain
+xbuf_out pad_p pad_n out_drive_p out_drive_n buf_bias vbp vdd vss det_buf
+xdet_out out_drive_p out_drive_n det_out ref vbp vdd vss det_sq
 
 * cmp_out high when the output detector sees more
-xpre det_in det_out prep pren icmp vdd vss cmp_pre
-xlatch prep pren clk cmp_out vdd vss cmp_sa
+xpre det_in det_out pre_p pre_n vbp vdd vss cmp_pre
+xlatch pre_p pre_n clk cmp_out vdd vss cmp_sa
 .ends sense
