@@ -13,7 +13,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 all: build
 	signoff sim signoff/kavga.toml calibration --corner tt | grep -E 'settled_code|gain_error_db|row cal_error'
 
-build: netlist rtl
+build: netlist rtl layout
 
 netlist: $(NETLISTS) build/vga_core.spice
 
