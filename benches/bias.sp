@@ -4,7 +4,8 @@ bias generator against its T/R law, with the amplifier and a sensing unit as loa
 vdd vdd 0 {vdd}
 xbias vdd 0 iamp vbp bias_ptat
 vref iamp bias 0
-xamp inp inn bp bn cp cn outp outn bias vdd 0 amp_pair
+* the drawn core carries the amplifier; its switch gates sit at 0 v, which the dc point does not see
+xcore inp inn outp outn 0 0 0 0 0 0 0 0 bp bn cp cn bias vdd 0 vga_core
 xcoils bp bn cp cn bias vdd 0 amp_coils
 rinp inp 0 50
 rinn inn 0 50
