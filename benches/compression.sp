@@ -11,9 +11,12 @@ vcode2 code2 0 0
 vcode1 code1 0 0
 vcode0 code0 0 0
 
-* available power steps by 3 db every ns from -22 dbm, emf of a 100 ohm source
-btone_p emf_p 0 v = 0.5 * pwl(time, 0n, 0.0710469, 0.95n, 0.0710469, 1n, 0.100356, 1.95n, 0.100356, 2n, 0.141757, 2.95n, 0.141757, 3n, 0.200237, 3.95n, 0.200237, 4n, 0.282843, 4.95n, 0.282843, 5n, 0.399526, 5.95n, 0.399526, 6n, 0.564345, 6.95n, 0.564345, 7n, 0.797159, 7.95n, 0.797159, 8n, 1.12602, 8.95n, 1.12602, 9n, 1.59054, 9.95n, 1.59054, 10n, 2.2467, 10.95n, 2.2467, 11n, 3.17355, 11.95n, 3.17355, 12n, 4.48275, 12.95n, 4.48275, 13n, 6.33206, 13.95n, 6.33206, 14n, 8.94427, 14.95n, 8.94427) * sin(2*pi*{f_tone}*time)
-btone_n emf_n 0 v = -0.5 * pwl(time, 0n, 0.0710469, 0.95n, 0.0710469, 1n, 0.100356, 1.95n, 0.100356, 2n, 0.141757, 2.95n, 0.141757, 3n, 0.200237, 3.95n, 0.200237, 4n, 0.282843, 4.95n, 0.282843, 5n, 0.399526, 5.95n, 0.399526, 6n, 0.564345, 6.95n, 0.564345, 7n, 0.797159, 7.95n, 0.797159, 8n, 1.12602, 8.95n, 1.12602, 9n, 1.59054, 9.95n, 1.59054, 10n, 2.2467, 10.95n, 2.2467, 11n, 3.17355, 11.95n, 3.17355, 12n, 4.48275, 12.95n, 4.48275, 13n, 6.33206, 13.95n, 6.33206, 14n, 8.94427, 14.95n, 8.94427) * sin(2*pi*{f_tone}*time)
+* available power in dbm, 1 db a ns from -22 dbm. The sweep stops at -6 dbm, where the port swings
+* 0.11 v a side and an on switch, its gate at vdd, sees at most 1.31 v from gate to channel at tt, within 10 %
+* above the 1.2 v of the sg13_lv devices.
+vlevel level 0 pwl(0 -22 0.95n -22 1n -21 1.95n -21 2n -20 2.95n -20 3n -19 3.95n -19 4n -18 4.95n -18 5n -17 5.95n -17 6n -16 6.95n -16 7n -15 7.95n -15 8n -14 8.95n -14 9n -13 9.95n -13 10n -12 10.95n -12 11n -11 11.95n -11 12n -10 12.95n -10 13n -9 13.95n -9 14n -8 14.95n -8 15n -7 15.95n -7 16n -6 17n -6)
+btone_p emf_p 0 v = 0.5 * sqrt(0.8) * pwr(10, v(level)/20) * sin(2*pi*{f_tone}*time)
+btone_n emf_n 0 v = -0.5 * sqrt(0.8) * pwr(10, v(level)/20) * sin(2*pi*{f_tone}*time)
 rsource_p emf_p rf_inp 50
 rsource_n emf_n rf_inn 50
 rload rf_outp rf_outn 100
@@ -21,8 +24,10 @@ rload rf_outp rf_outn 100
 xdut rf_inp rf_inn rf_outp rf_outn vdd 0 clk code4 code3 code2 code1 code0 cmp_out channel
 
 .control
+option method=trap
 save v(rf_outp) v(rf_outn) v(emf_p) v(emf_n)
-tran 1p 15n 0 1p
+* trapezoidal at 0.5 ps, the setting that tran_check holds to 0.05 db of .ac at every corner
+tran 0.5p 17n 0 0.5p
 
 let output = v(rf_outp) - v(rf_outn)
 let source = v(emf_p) - v(emf_n)
@@ -32,9 +37,9 @@ let source_sine = source * sin(2*pi*30e9*time)
 let source_cosine = source * cos(2*pi*30e9*time)
 
 * gain of each step over its last 18 periods
-let gain = vector(15)
-let power = vector(15)
-foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+let gain = vector(17)
+let power = vector(17)
+foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let t_start = $step * 1n + 0.35n
   let t_stop = t_start + 0.6n
   meas tran os integ output_sine from=$&t_start to=$&t_stop
@@ -42,18 +47,18 @@ foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   meas tran ss integ source_sine from=$&t_start to=$&t_stop
   meas tran sc integ source_cosine from=$&t_start to=$&t_stop
   let gain[$step] = 20 * log10(2 * sqrt(os^2 + oc^2) / sqrt(ss^2 + sc^2))
-  let power[$step] = -22 + 3 * $step
+  let power[$step] = -22 + $step
 end
 print gain
 
 * first step 1 db below the small-signal gain, interpolated in db
 let target = gain[0] - 1
 let found = 0
-foreach step 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+foreach step 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   if found = 0
     if gain[$step] < target
       let below = $step - 1
-      let p1db_dbm = power[below] + 3 * (gain[below] - target) / (gain[below] - gain[$step])
+      let p1db_dbm = power[below] + (gain[below] - target) / (gain[below] - gain[$step])
       let found = 1
     end
   end
@@ -61,7 +66,9 @@ end
 if found = 1
   print p1db_dbm
 else
-  echo compression: no step reaches 1 db of compression up to 20 dbm
+  echo compression: the gain stays within 1 db up to -6 dbm, where the sweep stops at the switches' rating
+  let p1db_dbm = -6
+  print p1db_dbm
 end
 .endc
 .end
