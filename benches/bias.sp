@@ -32,11 +32,11 @@ let vbp_unit_ua = i(vunit)*1e6
 let r_core = v(replica)/10e-6
 let kelvin = v(celsius) + 273.15
 
-* T/R law: the reference holds 168 core units and the sensing unit 4, against 8 in a core branch.
+* T/R law: the reference holds 200 core units and the sensing unit 4, against 8 in a core branch.
 * nf = 1.018 is the forward emission coefficient of the kit's npn13G2 at 27 C.
 let vt = 1.380649e-23*kelvin/1.602176634e-19
 let unit_law_ua = 1.018*vt*ln(8)/r_core/8*1e6
-let amp_law_ua = 168*unit_law_ua
+let amp_law_ua = 200*unit_law_ua
 let ref_error_pct = (amp_ref_ua/amp_law_ua - 1)*100
 let vbp_law_ua = 4*unit_law_ua
 let vbp_error_pct = (vbp_unit_ua/vbp_law_ua - 1)*100

@@ -18,6 +18,8 @@ vbn0 bn0 0 0
 xcore inp inn outp outn b4 b3 b2 bn4 bn3 bn2 bn1 bn0 basep basen collp colln bias vdd 0 vga_core
 xcoils basep basen collp colln bias vdd 0 amp_coils
 xbias vdd 0 bias vbp bias_ptat
+* the operating point can miss the bias core at ff_hot without a start near it
+.nodeset v(xbias.vpc)=0.6
 
 * 1 v of differential emf from 50 ohm a side into 50 ohm a side
 vsource_p emf_p 0 dc 0 ac 0.5

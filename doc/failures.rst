@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while designing the channel is kept here with its cause and fix. Figures name the testbench and corner that showed them, and all are from schematic simulation.
+Each failure met while designing the channel is kept here with its cause and fix. Figures name the testbench and corner that showed them. They are from schematic simulation unless they say the extracted core.
 
 Amplifier
 ---------
@@ -61,7 +61,7 @@ Balance of the loop
    The budgeted pad ratio of 3.25 dB assumed a small input reflection. In the channel 20 log\|1+Sdd11\| is -1.5 to -2.0 dB over the settling codes at tt (``sparam``), because the input detector's tap and the attenuator load the port. The pad's series resistors were lengthened from 1.3 to 2.27 um, which puts the nominal flip of the loop at a port ratio of 5.3 dB (``offset`` without mismatch). That places the balance between codes 27 and 28 at tt.
 
 Calibration run time
-   With a 1 ps maximum step over the whole 160 ns the calibration testbench had not finished after 30 minutes of one core at tt, and without a maximum step it took smaller steps still (about 100,000 points in 70 ns). The run was shortened to 148 ns with reset released at 8 ns and a 2 ps maximum step, and the testbench may run for 60 minutes. The XSPICE bridges of the controller make ngspice cut trtol to 1 for the whole circuit. Restoring 7 with ``xtrtol`` took a 50 ns probe at tt from 5.1 to 3.5 minutes with the same output amplitude to 0.01 %. The full run with that option has not been timed. Open: the budget of 5 minutes a corner is not met.
+   With a 1 ps maximum step over the whole 160 ns the calibration testbench had not finished after 30 minutes of one core at tt, and without a maximum step it took smaller steps still (about 100,000 points in 70 ns). The XSPICE bridges of the controller make ngspice cut trtol to 1 for the whole circuit. Restoring 7 with ``xtrtol`` took a 50 ns probe at tt from 5.1 to 3.5 minutes with the same output amplitude to 0.01 %. Reset is now released at 1 ns and the run ends at 141 ns. At trapezoidal and 0.5 ps a corner took 18 CPU-minutes at tt, within the 35-minute budget of a corner but far above the 5 minutes first planned.
 
 Ideal source in the offset testbench
    The first offset testbench found the StrongARM's own offset with a behavioural source in series between cmp_pre and cmp_sa, and fed the bias from ideal current sources. Fixed: the output tone now ramps through the balance while cmp_sa is clocked at 1 GHz, the preamplifier output is read at the flip edge, and bias_ptat feeds every block.
@@ -70,4 +70,13 @@ Testbench control scripts
    A ``>`` inside a ``let`` in an ngspice control block is taken as an output redirect and voids the run. Comparisons use ``gt``.
 
 Transient gain against S-parameters
-   At tt the calibration settles on code 27 and its transient reads 3.40 dB of gain, where ``sparam`` gives 3.15 dB for the same code at 30 GHz. Both use 100 ohm differential terminations, though the transient leaves the output common mode open. Open: the cause is not found, so the gain error of the calibration run may read up to 0.25 dB high.
+   At tt the calibration settled on code 27 and its transient read 3.40 dB of gain, where ``sparam`` gave 3.15 dB for the same code at 30 GHz. The cause was the integrator. Gear with a 2 ps step damps a 30 GHz tone, by up to 0.95 dB at ff_cold, while tt happened to read close. Steps left to the truncation error read 0.35 to 0.41 dB low. Trapezoidal at 0.7 ps read 0.054 dB low at ff_cold, and at 0.5 ps 0.029 dB. Fixed: every RF transient runs trapezoidal with a 0.5 ps maximum step, and ``tran_check`` holds that setting to 0.05 dB of .ac at top code and code 21 at every corner. KLU gave no speed-up on these runs. The converged calibration of the first build read +0.41 dB at tt, where ``balance`` predicted +0.40 dB.
+
+Power-up with the clock running
+   A latch clocked during the supply ramp drove an npn13G2 of the bias core into a NaN of the model's self-heating network, which stopped ``powerup`` with gear and with trapezoidal alike, at every ramp time tried. The clock now starts 5 ns before reset is released, as a system holds it while rst_n is low.
+
+Operating point before a co-simulation
+   An ``op`` ahead of the transient starts the controller's d_cosim instance, and the transient then stops with "VVP already run". ``powerup`` compares the bias at reset release with a copy of the bias and amplifier powered from the start of the same transient instead.
+
+Channel rows on the extracted core
+   The schematic core gave 7.3 dB of top-code gain at tt and the extracted core 3.9 dB, with the phase spread 3.3 to 10.0 degrees and the input match -7.6 to -5.8 dB (``sparam``, tt). Without its wire capacitance the extracted core gave 8.2 dB. Capacitance to ground cost 2.3 dB and coupling 0.9 dB. The largest were 17 fF on each collector, 11 fF on each base, 9 to 12 fF on the attenuator's inner nodes and 13.5 fF across the source and drain strips of the 8 and 4 dB series switches.

@@ -134,14 +134,14 @@ set arm_low 3.4
 # shunt arms from the port: name, kind, rppd units in series, cmim side, switch finger
 # width, fingers, gate rhigh length, side of the column that faces the arm's node
 set arms {
-    a8i pi   1 4.39 2.58  2 5.9  -1
-    a8o pi   1 4.39 2.58  2 5.9   1
-    a4i pi   2 2.72 2.405 2 8.5  -1
-    a4o pi   2 2.72 2.405 2 8.5   1
-    a2i pi   4 2.67 3.425 2 5.1  -1
-    a2o pi   4 2.67 3.425 2 5.1   1
-    a1  step 1 5.62 2.5   2 6.93 -1
-    ap5 step 2 4.23 2.5   1 16.8 -1
+    a8i pi   1 7.0  2.06  2 5.9  -1
+    a8o pi   1 7.0  2.06  2 5.9   1
+    a4i pi   2 4.2  1.44  2 8.5  -1
+    a4o pi   2 4.2  1.44  2 8.5   1
+    a2i pi   4 2.2  3.425 2 5.1  -1
+    a2o pi   4 2.2  3.425 2 5.1   1
+    a1  step 1 10.0 2.5   2 6.93 -1
+    ap5 step 2 8.0  2.5   1 16.8 -1
 }
 
 # series branches: name, rppd units in parallel, switch finger width, fingers, gate rhigh length, arms below
@@ -175,14 +175,24 @@ delete
 set x 0.5
 set dc [put dc $x [expr {$arm_top - [height $dc]}]]
 set x [expr {[lindex $dc 2] + 0.5}]
+set mim_right 0
 foreach {name kind units cap width nf rlength side} $arms {
     if {$name in {a4i a2i}} {set x [expr {$x + 1.6}]}
     if {$name eq "a1"} {set x [expr {$x + 0.8}]}
-    set left $x
+    set ahead 0
     if {$kind eq "step"} {
         set dc_box [place ${name}_dc rhigh {w 0.5 l 2.0 bar 0 vias 0}]
-        set x [expr {$x + [width $dc_box] + 0.3}]
+        set ahead [expr {[width $dc_box] + 0.3}]
     }
+    if {$side > 0} {set ahead [expr {$ahead + $slot}]}
+
+    # the column widens where its cmim is wider than the chain
+    set mim [place ${name}_c cap_cmim [list w $cap l $cap]]
+    select cell ${name}_r
+    set centre [expr {$x + $ahead + [width [box values]] / 2}]
+    set x [expr {$x + max(0, $mim_right + 0.6 + [width $mim] / 2 - $centre)}]
+    set left $x
+    set x [expr {$x + $ahead - ($side > 0 ? $slot : 0)}]
     if {$side > 0} {
         set slot_x($name) [expr {$x + $slot / 2 - 0.15}]
         set x [expr {$x + $slot}]
@@ -204,11 +214,11 @@ foreach {name kind units cap width nf rlength side} $arms {
     }
 
     # cmim over the chain
-    set mim [place ${name}_c cap_cmim [list w $cap l $cap]]
     set mim [put ${name}_c [expr {$arm_x($name) - [width $mim] / 2}] [expr {$arm_top - [height $mim]}]]
     set mim_low($name) [lindex $mim 1]
+    set mim_right [lindex $mim 2]
 }
-set amp_left [expr {$x + 0.5}]
+set amp_left [expr {max($x, $mim_right) + 0.5}]
 
 # rf line above the arms
 set landing [expr {$arm_top + 0.3}]
@@ -358,19 +368,21 @@ foreach {name kind units cap width nf rlength side} $arms {
 # amplifier half
 
 # input cmim on the line
-set c1 [place amp_c1 cap_cmim {w 8.66 l 8.66}]
-set r1 [place amp_r rppd {w 10 l 0.76 bar 0}]
+set c1 [place amp_c1 cap_cmim {w 13 l 13}]
+set stopper 16
+set r1 [place amp_r rppd [list w $stopper l 0.5 bar 0]]
+set head [expr {$stopper / 2 - 0.2}]
 set column [expr {$amp_left + 2.2 + max([width $c1], [width $r1]) / 2}]
 set c1 [put amp_c1 [expr {$column - [width $c1] / 2}] [expr {$line - [height $c1] / 2}]]
 rect metal6 [expr {min($bus - 0.3, $arm_x(a2o) - 1.25)}] [expr {$line - 1.5}] $column [expr {$line + 1.5}]
 
 # base rppd under it
 set r1 [put amp_r [expr {$column - [width $r1] / 2}] [expr {[lindex $c1 1] - 0.3 - [height $r1]}]]
-lassign [contact_up amp_r/R1 5 4.8] bpx bpy
-rect metal5 [expr {$column - 4.86}] [expr {$bpy - 0.18}] [expr {$column + 4.86}] [expr {[lindex $c1 1] + 0.3}]
+lassign [contact_up amp_r/R1 5 $head] bpx bpy
+rect metal5 [expr {$column - $head - 0.06}] [expr {$bpy - 0.18}] [expr {$column + $head + 0.06}] [expr {[lindex $c1 1] + 0.3}]
 
 # neutralising cmim, its bottom plate and the base node down to the centre
-set c5 [place amp_c5 cap_cmim {w 2.86 l 2.86}]
+set c5 [place amp_c5 cap_cmim {w 3.3 l 3.3}]
 set c5 [put amp_c5 [expr {[lindex $r1 0] + 0.3}] [expr {[lindex $r1 1] - 0.3 - [height $c5]}]]
 set cross_a [expr {([lindex $c5 0] + [lindex $c5 2]) / 2}]
 set cross_b [expr {[lindex $r1 2] - 2.5}]
@@ -392,7 +404,7 @@ rect via1 [expr {$q_left + 0.2}] [expr {$oy - 1.45}] [expr {$q_right - 0.2}] [ex
 rect metal2 $q_left [expr {$oy - 1.55}] $q_right [expr {$oy - 1.0}]
 lassign [pin amp_r/R2] rx ry
 set feed [expr {[lindex $r1 2] - 0.8}]
-rect metal2 [expr {$rx - 4.9}] [expr {$ry - 0.2}] [expr {$feed + 0.5}] [expr {$ry + 0.2}]
+rect metal2 [expr {$rx - $head - 0.1}] [expr {$ry - 0.2}] [expr {$feed + 0.5}] [expr {$ry + 0.2}]
 rect metal2 [expr {$feed - 0.5}] [expr {$oy - 1.55}] [expr {$feed + 0.5}] [expr {$ry + 0.2}]
 rect metal2 $feed [expr {$oy - 1.55}] $q_left [expr {$oy - 1.0}]
 

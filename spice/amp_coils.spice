@@ -2,13 +2,14 @@
 .include coil.spice
 
 .subckt amp_coils bp bn cp cn bias vdd vss
-xlbp bp nb coil l=219p
-xlbn bn nb coil l=219p
-xlcp cp nc coil l=256p
-xlcn cn nc coil l=256p
+* values tuned on the extracted core, whose wiring loads both nodes
+xlbp bp nb coil l=120p
+xlbn bn nb coil l=120p
+xlcp cp nc coil l=200p
+xlcn cn nc coil l=200p
 
 * the next stage leaves the common mode open, so both centre taps are fed through rppd
-* about 72 ohm at the base tap and 25 ohm at the collector tap, which drops 0.2 V at 8.3 mA
+* about 72 ohm at the base tap and 25 ohm at the collector tap, which drops 0.25 V at 9.9 mA
 xr1 nb bias vss rppd w=4u l=0.84u b=0 m=1
 xr2 nc vdd vss rppd w=40u l=3.58u b=0 m=1
 .ends amp_coils

@@ -16,20 +16,20 @@ C {iopin.sym} -400 -160 0 0 {name=p9 lab=bias}
 C {iopin.sym} -400 -130 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -400 -100 0 0 {name=p11 lab=vss}
 T {input match} 0 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=C1 model=cap_cmim w=8.66u l=8.66u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=C1 model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -230 0 0 {name=p12 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 0 -170 0 0 {name=p13 sig_type=std_logic lab=bp}
-T {series half of the input match, 114 fF} 90 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -200 0 0 {name=C2 model=cap_cmim w=8.66u l=8.66u m=1 spiceprefix=X}
+T {series half of the input match, 256 fF, sized on the extracted core} 90 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -200 0 0 {name=C2 model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -230 0 0 {name=p14 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 300 -170 0 0 {name=p15 sig_type=std_logic lab=bn}
 T {twin of C1} 390 -210 0 0 0.2 0.2 {}
 T {pair} 0 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 40 0 0 {name=R1 w=10u l=0.76u m=1 b=0 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 40 0 0 {name=R1 w=16u l=0.5u m=1 b=0 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 0 10 0 0 {name=p16 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 0 70 0 0 {name=p17 sig_type=std_logic lab=base_p}
-T {base stopper, 27 ohm} 90 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 40 0 0 {name=R2 w=10u l=0.76u m=1 b=0 model=rppd body=vss spiceprefix=X}
+T {base stopper, 12.5 ohm, held stable by the neutralisation} 90 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 40 0 0 {name=R2 w=16u l=0.5u m=1 b=0 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 300 10 0 0 {name=p18 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 300 70 0 0 {name=p19 sig_type=std_logic lab=base_n}
 T {twin of R1} 390 30 0 0 0.2 0.2 {}
@@ -45,11 +45,11 @@ C {lab_pin.sym} 280 200 0 0 {name=p25 sig_type=std_logic lab=base_n}
 C {lab_pin.sym} 320 230 0 0 {name=p26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 200 0 0 {name=p27 sig_type=std_logic lab=vss}
 T {twin of Q1} 390 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 40 0 0 {name=C5 model=cap_cmim w=2.86u l=2.86u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 40 0 0 {name=C5 model=cap_cmim w=3.3u l=3.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 10 0 0 {name=p28 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 600 70 0 0 {name=p29 sig_type=std_logic lab=bn}
-T {cross-coupled, 12.7 fF against the base-collector capacitance} 690 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 40 0 0 {name=C6 model=cap_cmim w=2.86u l=2.86u m=1 spiceprefix=X}
+T {cross-coupled, 16.9 fF against the base-collector capacitance and the collector wiring} 690 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 40 0 0 {name=C6 model=cap_cmim w=3.3u l=3.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 10 0 0 {name=p30 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 900 70 0 0 {name=p31 sig_type=std_logic lab=bp}
 T {twin of C5} 990 30 0 0 0.2 0.2 {}

@@ -42,8 +42,8 @@ C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R7 w=3.0e-6 l=0.645e-6 model=rppd body=v
 T {shunt arm} 1220 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 -30 0 0 {name=l15 sig_type=std_logic lab=inp_inap_s3}
 C {lab_pin.sym} 1200 30 0 0 {name=l16 sig_type=std_logic lab=inap}
-C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=C8 model=cap_cmim w=2.67e-6 l=2.67e-6 m=1 spiceprefix=X}
-T {2.67 um sets the step, tuned in att5} 1420 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=C8 model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
+T {2.2 um sets the step, tuned in att5 on the extracted core} 1420 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 -30 0 0 {name=l17 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1400 30 0 0 {name=l18 sig_type=std_logic lab=inap}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R9 w=3.0e-6 l=0.645e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -62,7 +62,7 @@ C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=R12 w=3.0e-6 l=0.645e-6 model=rppd body
 T {shunt arm} 620 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 170 0 0 {name=l25 sig_type=std_logic lab=outp_outap_s3}
 C {lab_pin.sym} 600 230 0 0 {name=l26 sig_type=std_logic lab=outap}
-C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=C13 model=cap_cmim w=2.67e-6 l=2.67e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=C13 model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
 T {as C8} 820 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 170 0 0 {name=l27 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 800 230 0 0 {name=l28 sig_type=std_logic lab=outap}
@@ -104,7 +104,7 @@ C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=R22 w=3.0e-6 l=0.645e-6 model=rppd bod
 T {as R7} 1020 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 370 0 0 {name=l47 sig_type=std_logic lab=inn_inan_s3}
 C {lab_pin.sym} 1000 430 0 0 {name=l48 sig_type=std_logic lab=inan}
-C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=C23 model=cap_cmim w=2.67e-6 l=2.67e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=C23 model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
 T {as C8} 1220 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 370 0 0 {name=l49 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1200 430 0 0 {name=l50 sig_type=std_logic lab=inan}
@@ -124,7 +124,7 @@ C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=R27 w=3.0e-6 l=0.645e-6 model=rppd body
 T {as R12} 420 650 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 570 0 0 {name=l57 sig_type=std_logic lab=outn_outan_s3}
 C {lab_pin.sym} 400 630 0 0 {name=l58 sig_type=std_logic lab=outan}
-C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=C28 model=cap_cmim w=2.67e-6 l=2.67e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=C28 model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
 T {as C8} 620 650 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 570 0 0 {name=l59 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 600 630 0 0 {name=l60 sig_type=std_logic lab=outan}

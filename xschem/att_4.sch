@@ -34,8 +34,8 @@ C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R5 w=3.0e-6 l=0.645e-6 model=rppd body=vs
 T {shunt arm, two units} 820 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -30 0 0 {name=l11 sig_type=std_logic lab=inp_inap_s1}
 C {lab_pin.sym} 800 30 0 0 {name=l12 sig_type=std_logic lab=inap}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C6 model=cap_cmim w=2.72e-6 l=2.72e-6 m=1 spiceprefix=X}
-T {cancels the lead of the bypass off-capacitance} 1020 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C6 model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
+T {cancels the lead of the bypass off-capacitance and its strip coupling} 1020 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 -30 0 0 {name=l13 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1000 30 0 0 {name=l14 sig_type=std_logic lab=inap}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R7 w=3.0e-6 l=0.645e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -46,7 +46,7 @@ C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=R8 w=3.0e-6 l=0.645e-6 model=rppd body=v
 T {shunt arm, two units} 1420 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 -30 0 0 {name=l17 sig_type=std_logic lab=outp_outap_s1}
 C {lab_pin.sym} 1400 30 0 0 {name=l18 sig_type=std_logic lab=outap}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C9 model=cap_cmim w=2.72e-6 l=2.72e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C9 model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
 T {as C6} 20 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 170 0 0 {name=l19 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 0 230 0 0 {name=l20 sig_type=std_logic lab=outap}
@@ -80,7 +80,7 @@ C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=R16 w=3.0e-6 l=0.645e-6 model=rppd bod
 T {as R5} 1420 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 170 0 0 {name=l35 sig_type=std_logic lab=inn_inan_s1}
 C {lab_pin.sym} 1400 230 0 0 {name=l36 sig_type=std_logic lab=inan}
-C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=C17 model=cap_cmim w=2.72e-6 l=2.72e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=C17 model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
 T {as C6} 20 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 370 0 0 {name=l37 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 0 430 0 0 {name=l38 sig_type=std_logic lab=inan}
@@ -92,7 +92,7 @@ C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=R19 w=3.0e-6 l=0.645e-6 model=rppd body
 T {as R8} 420 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 370 0 0 {name=l41 sig_type=std_logic lab=outn_outan_s1}
 C {lab_pin.sym} 400 430 0 0 {name=l42 sig_type=std_logic lab=outan}
-C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=C20 model=cap_cmim w=2.72e-6 l=2.72e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=C20 model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
 T {as C6} 620 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 370 0 0 {name=l43 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 600 430 0 0 {name=l44 sig_type=std_logic lab=outan}
@@ -108,8 +108,8 @@ C {sg13g2_pr/rhigh.sym} 1200 400 0 0 {name=R23 w=0.5e-6 l=8.5e-6 model=rhigh bod
 T {gate feed of the shunt switch} 1220 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 370 0 0 {name=l49 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 1200 430 0 0 {name=l50 sig_type=std_logic lab=gain}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=M24 w=4.81u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {shunt switch: 4.81 um sets the step, tuned in att5} 1420 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=M24 w=2.88u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {shunt switch: 2.88 um sets the step, tuned in att5 on the extracted core} 1420 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 370 0 0 {name=l51 sig_type=std_logic lab=inap}
 C {lab_pin.sym} 1380 400 0 0 {name=l52 sig_type=std_logic lab=gain}
 C {lab_pin.sym} 1420 430 0 0 {name=l53 sig_type=std_logic lab=inan}
@@ -118,7 +118,7 @@ C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=R25 w=0.5e-6 l=8.5e-6 model=rhigh body=v
 T {as R23} 20 650 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 570 0 0 {name=l55 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 0 630 0 0 {name=l56 sig_type=std_logic lab=gaout}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=M26 w=4.81u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=M26 w=2.88u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as M24} 220 650 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 570 0 0 {name=l57 sig_type=std_logic lab=outap}
 C {lab_pin.sym} 180 600 0 0 {name=l58 sig_type=std_logic lab=gaout}

@@ -30,15 +30,15 @@ C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R4 w=3.0e-6 l=0.645e-6 model=rppd body=vs
 T {shunt arm, one unit} 620 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 -30 0 0 {name=l9 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 600 30 0 0 {name=l10 sig_type=std_logic lab=inap}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C5 model=cap_cmim w=4.39e-6 l=4.39e-6 m=1 spiceprefix=X}
-T {cancels the lead of the bypass off-capacitance} 820 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C5 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
+T {cancels the lead of the bypass off-capacitance and its strip coupling} 820 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -30 0 0 {name=l11 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 800 30 0 0 {name=l12 sig_type=std_logic lab=inap}
 C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=R6 w=3.0e-6 l=0.645e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {shunt arm, one unit} 1020 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 -30 0 0 {name=l13 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1000 30 0 0 {name=l14 sig_type=std_logic lab=outap}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C7 model=cap_cmim w=4.39e-6 l=4.39e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C7 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
 T {as C5} 1220 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 -30 0 0 {name=l15 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1200 30 0 0 {name=l16 sig_type=std_logic lab=outap}
@@ -68,7 +68,7 @@ C {sg13g2_pr/rppd.sym} 800 200 0 0 {name=R13 w=3.0e-6 l=0.645e-6 model=rppd body
 T {as R4} 820 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 170 0 0 {name=l29 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 800 230 0 0 {name=l30 sig_type=std_logic lab=inan}
-C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=C14 model=cap_cmim w=4.39e-6 l=4.39e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=C14 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
 T {as C5} 1020 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 170 0 0 {name=l31 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1000 230 0 0 {name=l32 sig_type=std_logic lab=inan}
@@ -76,7 +76,7 @@ C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=R15 w=3.0e-6 l=0.645e-6 model=rppd bod
 T {as R6} 1220 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 170 0 0 {name=l33 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1200 230 0 0 {name=l34 sig_type=std_logic lab=outan}
-C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=C16 model=cap_cmim w=4.39e-6 l=4.39e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=C16 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
 T {as C5} 1420 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 170 0 0 {name=l35 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1400 230 0 0 {name=l36 sig_type=std_logic lab=outan}
@@ -92,8 +92,8 @@ C {sg13g2_pr/rhigh.sym} 400 400 0 0 {name=R19 w=0.5e-6 l=5.9e-6 model=rhigh body
 T {gate feed of the shunt switch} 420 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 370 0 0 {name=l41 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 400 430 0 0 {name=l42 sig_type=std_logic lab=gain}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=M20 w=5.16u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {shunt switch: 5.16 um sets the step, tuned in att5} 620 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=M20 w=4.12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {shunt switch: 4.12 um sets the step, tuned in att5 on the extracted core} 620 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 370 0 0 {name=l43 sig_type=std_logic lab=inap}
 C {lab_pin.sym} 580 400 0 0 {name=l44 sig_type=std_logic lab=gain}
 C {lab_pin.sym} 620 430 0 0 {name=l45 sig_type=std_logic lab=inan}
@@ -102,7 +102,7 @@ C {sg13g2_pr/rhigh.sym} 800 400 0 0 {name=R21 w=0.5e-6 l=5.9e-6 model=rhigh body
 T {as R19} 820 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 370 0 0 {name=l47 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 800 430 0 0 {name=l48 sig_type=std_logic lab=gaout}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=M22 w=5.16u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=M22 w=4.12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as M20} 1020 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 370 0 0 {name=l49 sig_type=std_logic lab=outap}
 C {lab_pin.sym} 980 400 0 0 {name=l50 sig_type=std_logic lab=gaout}

@@ -9,10 +9,10 @@ C {iopin.sym} -400 0 0 0 {name=p1 lab=p}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=n}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=bn}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=C3 model=cap_cmim w=4.23e-6 l=4.23e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=C3 model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l5 sig_type=std_logic lab=p}
 C {lab_pin.sym} 520 30 0 0 {name=l6 sig_type=std_logic lab=yp}
-T {sets the 0.5 dB step, tuned in att5} 540 50 0 0 0.2 0.2 {}
+T {sets the 0.5 dB step, tuned in att5 on the extracted core} 540 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=R4 w=3.0e-6 l=0.645e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 -30 0 0 {name=l7 sig_type=std_logic lab=yp}
 C {lab_pin.sym} 780 30 0 0 {name=l8 sig_type=std_logic lab=yp_xp_1}
@@ -28,7 +28,7 @@ C {capa.sym} 1560 0 0 0 {name=C7 value=2f m=1}
 C {lab_pin.sym} 1560 -30 0 0 {name=l13 sig_type=std_logic lab=p}
 C {lab_pin.sym} 1560 30 0 0 {name=l14 sig_type=std_logic lab=vss}
 T {wire load estimate} 1580 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 260 0 0 {name=C11 model=cap_cmim w=4.23e-6 l=4.23e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 260 0 0 {name=C11 model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 780 230 0 0 {name=l21 sig_type=std_logic lab=n}
 C {lab_pin.sym} 780 290 0 0 {name=l22 sig_type=std_logic lab=yn}
 C {sg13g2_pr/rppd.sym} 1040 260 0 0 {name=R12 w=3.0e-6 l=0.645e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

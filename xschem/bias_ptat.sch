@@ -164,12 +164,12 @@ C {lab_pin.sym} 3320 -160 0 0 {name=p118 sig_type=std_logic lab=vdd}
 T {pulls the core gates down while kick is low} 3390 -170 0 0 0.2 0.2 {}
 T {core_a can stay near 0.6 V for microseconds after a fast ramp, so the core is sensed by its current} 2600 100 0 0 0.2 0.2 {}
 T {amplifier reference} 0 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=MR l=4u w=8u ng=2 m=168 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=MR l=4u w=8u ng=2 m=200 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=p119 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 660 0 0 {name=p120 sig_type=std_logic lab=vpc}
 C {lab_pin.sym} 20 690 0 0 {name=p121 sig_type=std_logic lab=iamp}
 C {lab_pin.sym} 20 660 0 0 {name=p122 sig_type=std_logic lab=vdd}
-T {168 core units, sized to stay saturated with 0.25 V across it at ss_cold} 90 650 0 0 0.2 0.2 {}
+T {200 core units, sized to stay saturated with 0.25 V across it at ss_cold} 90 650 0 0 0.2 0.2 {}
 T {sensing bias line} 800 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 660 0 0 {name=MC l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 630 0 0 {name=p123 sig_type=std_logic lab=vdd}
