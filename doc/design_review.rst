@@ -174,7 +174,7 @@ Review of the second revision
    * - C1
      - A shunt-only arm at the port changes only the port voltage, which the input detector also sees. Where bit 0 toggled, the loop's ratio moved 0.21 dB for a 0.46 dB change of S21, and at 23 to 24 it moved 1.43 dB for 0.80 dB.
      - high
-     - Bridged-T 0.5 and 1 dB sections that hold their input near 100 ohm in both states. The balance bench prints the steps that the loop sees.
+     - Planned as bridged-T 0.5 and 1 dB sections. Built instead as shunt arms at the output of the 2 dB section, behind the 8, 4 and 2 dB pi sections, because two more series switches would have cost about 2 dB of top-code gain (see the design failures). The balance bench prints the steps that the loop sees.
      - ``balance`` loop steps and port_term_span_db, ``calibration``
    * - C2
      - A passive tap light enough for the port term cannot drive the detectors for the offset budget. At 0.8 dB of loading the first build's 0.69 dB of offset becomes at least 1.45 dB.

@@ -33,6 +33,9 @@ Shunt arms that follow the sheet resistance
 Phase of the shunt sections
    Tuning every section alone to within 0.05 degree of phase between its states gave 4.3 degrees of spread in the chain at tt, because a shunt arm's phase depends on the impedance around it. The sections were tuned in the chain instead.
 
+Fine sections the loop cannot see
+   With the 0.5 and 1 dB shunt arms on the port, the loop's ratio moved 0.21 dB where bit 0 toggled a 0.46 dB step of S21, because the input detector sees the same change of port voltage. Bridged-T sections would hold the port in both states but add a series switch each, about 1 dB of top-code loss a section. The arms were moved to the output of the 2 dB section instead, where the through loss of the pi sections ahead hides most of their change from the port. On the extracted core the steps that the loop sees span 0.32 to 1.13 dB over the five corners (``balance``), against 0.36 to 0.87 dB of S21 (``sparam``).
+
 Slow gates on floating switch nodes
    With 30 kohm rhigh biasing the floating switch nodes, the channel charge held a gate up for 5 ns. The bias rhigh is 2 um long (about 6 kohm).
 
