@@ -8,7 +8,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all build netlist rtl test unit signoff blocks powerup clean
+.PHONY: all build netlist rtl test unit signoff blocks powerup picture clean
 
 all: build
 	signoff sim signoff/kavga.toml calibration --corner tt | grep -E 'settled_code|gain_error_db|row cal_error'
@@ -53,6 +53,11 @@ build/layout/vga_core.gds: layout/vga_core.tcl layout/gds_steps.py
 	cd build/layout && magic -dnull -noconsole \
 	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/vga_core.tcl < /dev/null
 	$(GDS_STEPS) -rd step=marks -rd source=build/layout/vga_core_magic.gds -rd target=$@
+
+# the committed layout picture, doc/vga_core_layout.png
+picture: build/layout/vga_core.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py \
+	  -rd gds=$< -rd png=doc/vga_core_layout.png
 
 unit:
 	python3 -m pytest -q tests

@@ -1,4 +1,4 @@
-# Run with klayout -zz -r layout/picture.py -rd gds=build/layout/vga_core.gds -rd png=doc/vga_core_layout.png
+# draws doc/vga_core_layout.png from the built gds (make picture)
 import os
 
 import pya

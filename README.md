@@ -3,13 +3,13 @@
 kavga is a self-levelling variable-gain stage for one receive channel of a Ka-band phased-array beamformer, on IHP SG13G2. A 5-bit differential resistive attenuator in 0.5 dB steps drives a fixed-gain npn13G2 common-emitter pair. At start-up a binary-search controller sets the attenuator so that the channel gain at 30 GHz sits at 3 dB, by comparing two matched square-law detectors, one at the input port and one behind a resistive pad at the output port. It runs from 1.14 to 1.26 V over -40 to 95 C, with 100 ohm differential ports. The technique is the attenuation-based RF VGA of section 6.3 (Design of VGA) of Integrated Millimeter-Wave Broadband Phased Array Receiver Frontend in Silicon Technology (Q. Ma, 2016).
 
 ```
-              +--> det_sq (in) ------------------------------+
-              |                                              v
-rf_in(p/n) ---+--[ att5: 8 | 4 | 2 | 1 | 0.5 dB ]--[ C | L  amp_pair  L | C ]--+-- rf_out(p/n)
-                   ^ b/bn via rhigh                     ^ base bias            |
-              sw_drv x5 <-- code[4:0]              bias_ptat       det_pad --> det_sq (out)
-                                ^                                                   |
-   clk, rst_n, cal_en ---> kavga_ctrl (SAR) <-- cmp_out <-- cmp_sa <-- cmp_pre <----+
+              +--> det_buf --> det_sq (in) -----------------------------+
+              |                                                         v
+rf_in(p/n) ---+--[ att5: 8 | 4 | 2 dB pi, 1 | 0.5 dB arms ]--[ C | L  amp_pair  L | C ]--+-- rf_out(p/n)
+                   ^ b/bn via rhigh                          ^ base bias                  |
+              sw_drv x5 <-- code[4:0]                   bias_ptat      det_pad --> det_buf --> det_sq (out)
+                                ^                                                              |
+   clk, rst_n, cal_en ---> kavga_ctrl (SAR) <-- cmp_out <-- cmp_sa <-- cmp_pre <---------------+
                                 +--> tone_en, cal_done
 ```
 
@@ -41,18 +41,28 @@ Time of one run on one core at tt, from `signoff sim` runs that shared the machi
 
 ## Use
 
-`make` netlists the schematics, compiles the controller and runs the start-up calibration at the typical corner, printing the settled code and the gain error. `make test` builds everything from source, runs the unit tests of the project's own measurements and then `signoff run` on every configuration in `signoff/`. `.ci/run` installs what it needs and calls `make test`.
+| Command | What it does | Time |
+|---|---|---|
+| `make build` | netlists the schematics, compiles the controller and draws vga_core | under 10 s |
+| `make` | `make build`, then the start-up calibration at tt, printing the settled code and the gain error | about 20 minutes |
+| `make test` | `make build`, the unit tests of the project's own measurements, and `signoff run` on every configuration in `signoff/` | see below |
+| `make blocks` | the block testbenches of the attenuator, amplifier and comparator at one corner (`CORNER=tt`) | a few minutes |
+| `make powerup` | the supply ramp through calibration, then the converged calibration, at tt and ss_cold | about 80 minutes |
+
+`.ci/run` installs what it needs and calls `make test`. Only the last line of each `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Tools
 
 | Tool | Use |
 |---|---|
-| IHP SG13G2 PDK under `$PDK_ROOT` | device models, xschem symbols |
+| IHP SG13G2 PDK under `$PDK_ROOT` | device models, xschem symbols, Magic and KLayout technology |
 | ngspice 45 with XSPICE and d_cosim | every testbench |
 | xschem | netlists the leaf schematics |
+| Magic | draws vga_core from `layout/vga_core.tcl` |
+| KLayout | places the npn13G2 cells and adds the resistor marks (`layout/gds_steps.py`), and draws the layout picture |
 | Icarus Verilog | compiles the controller for co-simulation |
-| `signoff` | the project's sign-off; only its last line SIGNOFF PASS is signed off |
-| Python 3 with NumPy and pytest | the S-parameter figures and their tests |
+| `signoff` | the project's sign-off, which runs DRC, LVS, extraction and every testbench; only its last line SIGNOFF PASS is signed off |
+| Python 3 with NumPy and pytest | the S-parameter and balance figures and their tests |
 
 ## Ports
 
@@ -75,11 +85,12 @@ A search takes two clock cycles a bit. The comparator decides on the falling edg
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells (att_p5, att_1, att_2, att_4, att_8, sw_drv, amp_pair, bias_ptat, det_sq, det_pad, cmp_pre, cmp_sa) and the coil symbol |
-| `spice/` | the levels above the leaves: coil, att5, amp_coils, vga_core, channel, kavga |
+| `xschem/` | leaf cells (att_8, att_4, att_2, att_1, att_p5, sw_drv, amp_pair, bias_ptat, det_buf, det_sq, det_pad, cmp_pre, cmp_sa) and the coil symbol |
+| `spice/` | the levels above the leaves: coil, att5, vga_core, amp_coils, sense, channel, kavga |
+| `layout/` | the Magic script of vga_core, the KLayout steps before and after it, and the picture script |
 | `rtl/` | kavga_ctrl, the binary-search controller, and kavga_cosim, its wrapper for d_cosim |
-| `benches/` | ngspice testbenches of the rows and of single blocks |
-| `meas/` | mixed-mode S-parameter figures, run after the `sparam` testbench |
-| `signoff/` | the configuration, a copy of the locked limits, and the open items in `signoff/pending` |
-| `tests/` | unit tests, the planted fault in `tests/faults/` |
-| `doc/` | design review and design failures |
+| `benches/` | ngspice testbenches of the rows, of single blocks and of the power-up, with their cell lists and the crossing corners |
+| `meas/` | mixed-mode S-parameter and balance figures, run after the `sparam` and `balance` testbenches |
+| `signoff/` | the configurations (kavga, crossings, vga_core), a copy of the locked limits, and the open items in `signoff/pending` |
+| `tests/` | unit tests of `meas/`, and the planted faults in `tests/faults/` |
+| `doc/` | design review, design failures and the layout picture |
