@@ -134,19 +134,19 @@ set arm_low 3.4
 # shunt arms from the port: name, kind, rppd units in series, cmim side, switch finger
 # width, fingers, gate rhigh length, side of the column that faces the arm's node
 set arms {
-    a8i pi   1 7.0  2.06  2 5.9  -1
-    a8o pi   1 7.0  2.06  2 5.9   1
-    a4i pi   2 4.2  1.44  2 8.5  -1
-    a4o pi   2 4.2  1.44  2 8.5   1
+    a8i pi   1 7.0  2.3   2 5.3  -1
+    a8o pi   1 7.0  2.3   2 5.3   1
+    a4i pi   2 4.2  1.36  2 9.0  -1
+    a4o pi   2 4.2  1.36  2 9.0   1
     a2i pi   4 2.2  3.425 2 5.1  -1
     a2o pi   4 2.2  3.425 2 5.1   1
-    a1  step 1 10.0 2.5   2 6.93 -1
-    ap5 step 2 8.0  2.5   1 16.8 -1
+    a1  step 1 10.0 2.9   2 6.0  -1
+    ap5 step 2 8.0  3.0   1 14.0 -1
 }
 
 # series branches: name, rppd units in parallel, switch finger width, fingers, gate rhigh length, arms below
 set series {
-    s8 1 9.575 4 1.0 {a8i a8o}
+    s8 1 6.6   4 1.0 {a8i a8o}
     s4 2 9.26  4 1.0 {a4i a4o}
     s2 3 8.275 2 2.1 {a2i a2o}
 }
@@ -369,7 +369,7 @@ foreach {name kind units cap width nf rlength side} $arms {
 
 # input cmim on the line
 set c1 [place amp_c1 cap_cmim {w 13 l 13}]
-set stopper 16
+set stopper 18
 set r1 [place amp_r rppd [list w $stopper l 0.5 bar 0]]
 set head [expr {$stopper / 2 - 0.2}]
 set column [expr {$amp_left + 2.2 + max([width $c1], [width $r1]) / 2}]

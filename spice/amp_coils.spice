@@ -12,4 +12,10 @@ xlcn cn nc coil l=200p
 * about 72 ohm at the base tap and 25 ohm at the collector tap, which drops 0.25 V at 9.9 mA
 xr1 nb bias vss rppd w=4u l=0.84u b=0 m=1
 xr2 nc vdd vss rppd w=40u l=3.58u b=0 m=1
+
+* base tap damping
+* the cross-coupled caps add to cbc in common mode and leave that mode short of mu near 30 ghz
+* about 14 ohm in series with 150 ff to vss load the common mode alone, because the tap is a virtual ground differentially
+xr3 nb nd vss rppd w=20u l=0.84u b=0 m=1
+xc1 nd vss cap_cmim w=10u l=10u m=1
 .ends amp_coils

@@ -25,11 +25,11 @@ C {lab_pin.sym} 300 -230 0 0 {name=p14 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 300 -170 0 0 {name=p15 sig_type=std_logic lab=bn}
 T {twin of C1} 390 -210 0 0 0.2 0.2 {}
 T {pair} 0 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 40 0 0 {name=R1 w=16u l=0.5u m=1 b=0 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 40 0 0 {name=R1 w=18u l=0.5u m=1 b=0 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 0 10 0 0 {name=p16 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 0 70 0 0 {name=p17 sig_type=std_logic lab=base_p}
-T {base stopper, 12.5 ohm, held stable by the neutralisation} 90 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 40 0 0 {name=R2 w=16u l=0.5u m=1 b=0 model=rppd body=vss spiceprefix=X}
+T {base stopper, 11 ohm, held stable by the neutralisation and the base tap damping} 90 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 40 0 0 {name=R2 w=18u l=0.5u m=1 b=0 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 300 10 0 0 {name=p18 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 300 70 0 0 {name=p19 sig_type=std_logic lab=base_n}
 T {twin of R1} 390 30 0 0 0.2 0.2 {}

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {att_1: 1 dB shunt arm between the halves, placed at the output end of att5} 0 -260 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=p}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=n}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=bn}
@@ -37,13 +36,13 @@ C {lab_pin.sym} 1040 290 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {capa.sym} 1300 260 0 0 {name=C13 value=2f m=1}
 C {lab_pin.sym} 1300 230 0 0 {name=l25 sig_type=std_logic lab=n}
 C {lab_pin.sym} 1300 290 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M15 w=5.0u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M15 w=5.8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l29 sig_type=std_logic lab=xp}
 C {lab_pin.sym} -20 520 0 0 {name=l30 sig_type=std_logic lab=gs}
 C {lab_pin.sym} 20 550 0 0 {name=l31 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 20 520 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {5 um: on-resistance a fair share of the arm} 20 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 260 520 0 0 {name=R16 w=0.5e-6 l=6.93e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {5.8 um: on-resistance a fair share of the arm} 20 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 260 520 0 0 {name=R16 w=0.5e-6 l=6.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 490 0 0 {name=l33 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 260 550 0 0 {name=l34 sig_type=std_logic lab=gs}
 T {gate feed, about 4 time constants in 1 ns} 280 570 0 0 0.2 0.2 {}

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {att_2: 2 dB pi section, built as att_8.} 0 -200 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=inp}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=inn}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=outp}

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {att_4: 4 dB pi section, built as att_8.} 0 -200 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=inp}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=inn}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=outp}
@@ -104,21 +103,21 @@ C {capa.sym} 1000 400 0 0 {name=C22 value=1f m=1}
 T {wire load estimate} 1020 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 370 0 0 {name=l47 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1000 430 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 1200 400 0 0 {name=R23 w=0.5e-6 l=8.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1200 400 0 0 {name=R23 w=0.5e-6 l=9.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {gate feed of the shunt switch} 1220 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 370 0 0 {name=l49 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 1200 430 0 0 {name=l50 sig_type=std_logic lab=gain}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=M24 w=2.88u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {shunt switch: 2.88 um sets the step, tuned in att5 on the extracted core} 1420 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=M24 w=2.72u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {shunt switch: 2.72 um sets the step, tuned in att5 on the extracted core} 1420 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 370 0 0 {name=l51 sig_type=std_logic lab=inap}
 C {lab_pin.sym} 1380 400 0 0 {name=l52 sig_type=std_logic lab=gain}
 C {lab_pin.sym} 1420 430 0 0 {name=l53 sig_type=std_logic lab=inan}
 C {lab_pin.sym} 1420 400 0 0 {name=l54 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=R25 w=0.5e-6 l=8.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=R25 w=0.5e-6 l=9.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {as R23} 20 650 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 570 0 0 {name=l55 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 0 630 0 0 {name=l56 sig_type=std_logic lab=gaout}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=M26 w=2.88u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=M26 w=2.72u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as M24} 220 650 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 570 0 0 {name=l57 sig_type=std_logic lab=outap}
 C {lab_pin.sym} 180 600 0 0 {name=l58 sig_type=std_logic lab=gaout}

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {att_8: 8 dB pi section. A unit rppd a side, bypassed by an NMOS, and a switched shunt arm across the pair at each end.} 0 -200 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=inp}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=inn}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=outp}
@@ -20,8 +19,8 @@ C {sg13g2_pr/rhigh.sym} 200 0 0 0 {name=R2 w=0.5e-6 l=1.0e-6 model=rhigh body=vs
 T {gate feed, settles the bypass gate in about 1 ns} 220 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 -30 0 0 {name=l3 sig_type=std_logic lab=b}
 C {lab_pin.sym} 200 30 0 0 {name=l4 sig_type=std_logic lab=gsp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M3 w=38.3u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bypass: 38 um trades on-resistance against junction capacitance} 420 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M3 w=26.4u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {26.4 um bypass, kept narrow because its strip coupling leads the phase and its capacitance spoils the match} 420 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=gsp}
 C {lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=outp}
@@ -58,7 +57,7 @@ C {sg13g2_pr/rhigh.sym} 400 200 0 0 {name=R11 w=0.5e-6 l=1.0e-6 model=rhigh body
 T {as R2} 420 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 170 0 0 {name=l23 sig_type=std_logic lab=b}
 C {lab_pin.sym} 400 230 0 0 {name=l24 sig_type=std_logic lab=gsn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M12 w=38.3u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M12 w=26.4u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as M3} 620 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 170 0 0 {name=l25 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 580 200 0 0 {name=l26 sig_type=std_logic lab=gsn}
@@ -88,21 +87,21 @@ C {capa.sym} 200 400 0 0 {name=C18 value=1f m=1}
 T {wire load estimate} 220 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 370 0 0 {name=l39 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 200 430 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 400 400 0 0 {name=R19 w=0.5e-6 l=5.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 400 400 0 0 {name=R19 w=0.5e-6 l=5.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {gate feed of the shunt switch} 420 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 370 0 0 {name=l41 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 400 430 0 0 {name=l42 sig_type=std_logic lab=gain}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=M20 w=4.12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {shunt switch: 4.12 um sets the step, tuned in att5 on the extracted core} 620 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=M20 w=4.6u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {shunt switch: 4.6 um sets the step, tuned in att5 on the extracted core} 620 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 370 0 0 {name=l43 sig_type=std_logic lab=inap}
 C {lab_pin.sym} 580 400 0 0 {name=l44 sig_type=std_logic lab=gain}
 C {lab_pin.sym} 620 430 0 0 {name=l45 sig_type=std_logic lab=inan}
 C {lab_pin.sym} 620 400 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 800 400 0 0 {name=R21 w=0.5e-6 l=5.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 800 400 0 0 {name=R21 w=0.5e-6 l=5.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {as R19} 820 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 370 0 0 {name=l47 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 800 430 0 0 {name=l48 sig_type=std_logic lab=gaout}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=M22 w=4.12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=M22 w=4.6u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as M20} 1020 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 370 0 0 {name=l49 sig_type=std_logic lab=outap}
 C {lab_pin.sym} 980 400 0 0 {name=l50 sig_type=std_logic lab=gaout}

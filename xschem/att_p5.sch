@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {att_p5: 0.5 dB shunt arm between the halves, placed last in att5} 0 -260 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=p}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=n}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=bn}
@@ -43,13 +42,13 @@ C {lab_pin.sym} 1560 290 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {capa.sym} 0 520 0 0 {name=C15 value=2f m=1}
 C {lab_pin.sym} 0 490 0 0 {name=l29 sig_type=std_logic lab=n}
 C {lab_pin.sym} 0 550 0 0 {name=l30 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 520 0 0 {name=M17 w=2.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 520 0 0 {name=M17 w=3.0u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 490 0 0 {name=l33 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 500 520 0 0 {name=l34 sig_type=std_logic lab=gs}
 C {lab_pin.sym} 540 550 0 0 {name=l35 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 540 520 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {2.5 um: on-resistance a fair share of the arm} 540 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 780 520 0 0 {name=R18 w=0.5e-6 l=16.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {3 um: on-resistance a fair share of the arm} 540 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 780 520 0 0 {name=R18 w=0.5e-6 l=14.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 490 0 0 {name=l37 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 780 550 0 0 {name=l38 sig_type=std_logic lab=gs}
 T {gate feed, about 4 time constants in 1 ns} 800 570 0 0 0.2 0.2 {}
