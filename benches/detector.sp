@@ -36,7 +36,8 @@ xsense rf_inp rf_inn rf_outp rf_outn vdd_sense cmp_out vbp vdd_sense 0 sense
 option rshunt=1e12
 option method=trap
 save vdd_sense#branch v(xsense.det_out) v(xsense.det_in) v(xsense.in_drive_p) v(xsense.in_drive_n) v(rf_inp) v(rf_inn)
-tran 0.5p 51n 0 0.7p
+* trap at 0.5 ps is the step that passed tran_check at every corner, 0.7 ps read ff_cold low
+tran 0.5p 51n 0 0.5p
 
 * settling after the -28 to -20 dBm step at 15 ns
 let out = v(xsense.det_in)

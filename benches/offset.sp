@@ -43,7 +43,8 @@ xsense rf_inp rf_inn rf_outp rf_outn clk cmp_out vbp vdd 0 sense
 option rshunt=1e12
 option method=trap
 save v(rf_inp) v(rf_inn) v(rf_outp) v(rf_outn) v(xsense.pre_p) v(xsense.pre_n) v(cmp_out)
-tran 0.5p 42n 0 0.7p
+* trap at 0.5 ps is the step that passed tran_check at every corner, 0.7 ps read ff_cold low
+tran 0.5p 42n 0 0.5p
 
 * port ratio against the source ratio, at the low hold
 let port_in = v(rf_inp) - v(rf_inn)

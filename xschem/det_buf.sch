@@ -45,17 +45,13 @@ C {lab_pin.sym} 1070 -170 0 0 {name=p17 lab=vdd}
 C {lab_pin.sym} 1030 -140 0 0 {name=p18 lab=fn}
 C {lab_pin.sym} 1070 -110 0 0 {name=p19 lab=sn}
 C {lab_pin.sym} 1070 -140 0 0 {name=p20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 40 0 0 {name=M1 l=0.5e-6 w=45e-6 ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -280 10 0 0 {name=p21 lab=sp}
-C {lab_pin.sym} -320 40 0 0 {name=p22 lab=nb}
-C {lab_pin.sym} -280 70 0 0 {name=p23 lab=vss}
-C {lab_pin.sym} -280 40 0 0 {name=p24 lab=vss}
-T {0.23 mA, enough to drive the gain stage at ss_cold} -260 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 40 0 0 {name=M2 l=0.5e-6 w=45e-6 ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 170 10 0 0 {name=p25 lab=sn}
-C {lab_pin.sym} 130 40 0 0 {name=p26 lab=nb}
-C {lab_pin.sym} 170 70 0 0 {name=p27 lab=vss}
-C {lab_pin.sym} 170 40 0 0 {name=p28 lab=vss}
+C {sg13g2_pr/rppd.sym} -300 40 0 0 {name=R14 w=1e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 10 0 0 {name=p21 lab=sp}
+C {lab_pin.sym} -300 70 0 0 {name=p23 lab=vss}
+T {0.4 mA through a resistor. A wide nmos sink loaded sp, and the gain then followed the base-collector mismatch of the gain stage} -260 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 150 40 0 0 {name=R15 w=1e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 150 10 0 0 {name=p25 lab=sn}
+C {lab_pin.sym} 150 70 0 0 {name=p27 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 600 40 0 0 {name=C3 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 10 0 0 {name=p29 lab=sp}
 C {lab_pin.sym} 600 70 0 0 {name=p30 lab=bp}
