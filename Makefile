@@ -30,11 +30,11 @@ build/%.spice: xschem/%.sch | build/home/.xschem
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/$*.spice.raw > $@
 	rm -f build/$*.spice.raw
 
-# the drawn core's schematic for lvs: its leaves without their wire-load estimates
+# the drawn core's schematic for lvs and extraction, its leaves and levels in one file
 CORE_LEAVES := att_8 att_4 att_2 att_1 att_p5 amp_pair
 
 build/vga_core.spice: spice/vga_core.spice spice/att5.spice $(CORE_LEAVES:%=build/%.spice)
-	{ for leaf in $(CORE_LEAVES); do sed '/^C[0-9]* /d' build/$$leaf.spice; done; \
+	{ for leaf in $(CORE_LEAVES); do cat build/$$leaf.spice; done; \
 	  sed '/^\.include/d' spice/att5.spice; sed '/^\.include/d' spice/vga_core.spice; } > $@
 
 build/home/.xschem:

@@ -10,7 +10,13 @@ Unstable bare pair
    The npn13G2 pair alone at 5 mA a side has a stability factor of 0.22 at 30 GHz. A collector shunt rppd that lifts it above 1 takes most of the gain. Fixed with an rppd base stopper and 6.5 fF cmim cross-coupled from each collector to the opposite base, which neutralise the base-collector capacitance.
 
 Oscillation at the fast corners
-   With a 22 ohm base stopper ``block_amp`` gives mu of 0.80 (differential) and 0.73 (common mode) at ff_cold and 0.95 (common mode) at ff_hot. A 30 ohm stopper was stable at every corner in a trial but cost 1.6 dB of gain at tt and detuned the input match to -15 dB. Open: the input match must be redone around the larger stopper.
+   With a 22 ohm base stopper ``block_amp`` gives mu of 0.80 (differential) and 0.73 (common mode) at ff_cold and 0.95 (common mode) at ff_hot. A 30 ohm stopper was stable at every corner in a trial but cost 1.6 dB of gain at tt and detuned the input match to -15 dB. The stopper went to 27 ohm with the input match redone around it, and later to 11 ohm with common-mode damping at the base tap (below).
+
+Gain and match on the extracted core
+   The wiring of the drawn core detuned the amplifier's input, and the channel read 3.9 dB of top-code gain at tt and 0.7 dB at ss_hot on the extracted core (``sparam``). Retuning the coils alone gained 0.3 dB. Fixed by a 13 um input cmim with 120 pH base coils and 200 pH collector coils, tuned on the extracted core, an 11 ohm base stopper and a reference multiplier of 200. The top-code gain is now 5.3 dB at ss_hot and 8.5 dB at tt, extracted.
+
+Common-mode stability of the pair alone
+   With the smaller stopper the cross-coupled neutralisation caps add to the base-collector capacitance in common mode, and the pair alone fell to a common-mode mu of 0.83 at ff_cold (``block_amp``, 15 to 70 GHz), although the channel stayed above 1.08. A capacitor alone at the base centre tap (0.77) or an RC at the collector tap (0.54 to 0.77) made it worse, and raising the base feed from 72 to 200 ohm gave 0.69. Fixed with 14 ohm and 150 fF in series from the base centre tap to vss, which only the common mode sees. The pair alone now holds 1.004 or more at every corner.
 
 Mirror ratio
    The 10:1 area mirror gives 9.76 mA in the pair for 0.50 mA of reference at tt, because the pair's base current and the stopper drop are not in the reference. The reference current was trimmed through the bias resistor (27 to 30 um) rather than the area ratio.
@@ -25,7 +31,7 @@ Attenuator
 ----------
 
 Switch loss and capacitance
-   The sg13_lv switches give 0.60 to 0.74 kohm um of on-resistance at 1.2 V of gate drive, against the 0.45 kohm um of the budget, and each um of width adds 0.56 to 0.71 fF of junction capacitance to vss. Every bypass section loses 1.0 to 1.5 dB in its through state, and the top-code loss is 4.76 dB at tt in ``block_att`` against the 2.8 dB budget. No bypass width gave a top-code \|Sdd11\| better than -9.5 dB, and an isolated-body switch only reached -9.8 dB. Open: the top-gain budget needs inductive compensation of the switches or fewer series switches.
+   The sg13_lv switches give 0.60 to 0.74 kohm um of on-resistance at 1.2 V of gate drive, against the 0.45 kohm um of the budget, and each um of width adds 0.56 to 0.71 fF of junction capacitance to vss. Every bypass section loses 1.0 to 1.5 dB in its through state, and the top-code loss is 4.76 dB at tt in ``block_att`` against the 2.8 dB budget. No bypass width gave a top-code \|Sdd11\| better than -9.5 dB, and an isolated-body switch only reached -9.8 dB. The fine sections lost their series switches (below), and the amplifier's input network was retuned on the extracted core, which gives 5.3 dB of channel gain at ss_hot.
 
 Shunt arms that follow the sheet resistance
    Pi sections hold their loss within 0.3 % for +-10 % of rppd sheet resistance, while plain shunt arms follow it almost one for one. The 3 to 4, 7 to 8 and 15 to 16 steps moved by about 0.13 dB over the corners. Fixed with a series cmim in each shunt arm, because cmim and rppd move together in every corner of the kit, and by giving each switch the same share of its section's loss so that on-resistance drift scales every step alike. ``block_att`` then holds every step within 0.5 +- 0.08 dB at the five corners.
@@ -36,6 +42,12 @@ Phase of the shunt sections
 Fine sections the loop cannot see
    With the 0.5 and 1 dB shunt arms on the port, the loop's ratio moved 0.21 dB where bit 0 toggled a 0.46 dB step of S21, because the input detector sees the same change of port voltage. Bridged-T sections would hold the port in both states but add a series switch each, about 1 dB of top-code loss a section. The arms were moved to the output of the 2 dB section instead, where the through loss of the pi sections ahead hides most of their change from the port. On the extracted core the steps that the loop sees span 0.32 to 1.13 dB over the five corners (``balance``), against 0.36 to 0.87 dB of S21 (``sparam``).
 
+Strip coupling of the bypass switches
+   The kit's multi-finger switch couples about 3.2 fF between adjacent source and drain strips of a 9.6 um finger, which the device model does not hold. Across the 38.3 um bypass of the 8 dB section that made 12.7 fF, so the attenuating state led by about 7 degrees and the phase spread reached 6.8 degrees with the input match at -6.8 dB (``sparam`` on the extracted core, ss_cold and ss_hot). Cross-coupled caps across the section or a cap at the midpoint of a split arm corrected the phase but cost up to 1.4 dB of match and 0.7 dB of gain. Fixed by narrowing the bypass to 26.4 um, whose lost gain a smaller stopper recovered. The spread is now 3.7 to 4.9 degrees over the corners.
+
+Steps on the extracted core
+   The ground capacitance of the attenuator's inner nodes (9 to 12 fF each) and the retuned amplifier input spread the steps to 0.29 to 1.27 dB. Fixed by larger arm cmims and wider switches in the fine arms and the 8 dB arm, for 0.35 to 0.72 dB. The 2 dB carry (steps 3 to 4 and 11 to 12) still moves about 0.3 dB between cold and hot with the on-resistance of its bypass. Narrowing (7.5 um) or widening (9.2 um) that bypass or resizing its arm did not close the gap, which needs a smaller share of the section's loss in the bypass.
+
 Slow gates on floating switch nodes
    With 30 kohm rhigh biasing the floating switch nodes, the channel charge held a gate up for 5 ns. The bias rhigh is 2 um long (about 6 kohm).
 
@@ -43,10 +55,19 @@ Detectors and comparator
 ------------------------
 
 Drive against port loading
-   Twelve unit bases and the tap capacitor come to about 80 fF a side, and the coil (Q = 15) and base resistance make about 1.5 mS of loss there. The real input conductance is that loss times the square of the step-up ratio, so 50 mV at the bases costs about 3 dB of port loading and 0.3 dB of loading allows almost no step-up. The first cut reaches 41 mV at the bases with 1.67 dB of loading at tt (``detector``). Open: drive, loading and the amplifier's gain need a new budget.
+   Twelve unit bases and the tap capacitor come to about 80 fF a side, and the coil (Q = 15) and base resistance make about 1.5 mS of loss there. The real input conductance is that loss times the square of the step-up ratio, so 50 mV at the bases costs about 3 dB of port loading and 0.3 dB of loading allows almost no step-up. The first cut reaches 41 mV at the bases with 1.67 dB of loading at tt (``detector``). Fixed by driving each detector through its own buffer, whose input takes -0.14 dB from the port at tt.
 
 Step-up ratio over the corners
-   The resonant step-up gives 2.3 at tt and about 1.5 at the wcs and bcs corners, so the slope at ss_hot is 11.8 mV/dB against 15. Open.
+   The resonant step-up gives 2.3 at tt and about 1.5 at the wcs and bcs corners, so the slope at ss_hot is 11.8 mV/dB against 15. The buffers replaced the resonant step-up.
+
+Offset of the detector units
+   With 8 detector units driven at about 2.5 thermal voltages, their area mismatch gave about 0.3 dB of sigma, and the loop offset came to 1.49 dB (mean and 3 sigma, 30 samples, ``offset``). Second was the buffer's gain stage, whose base-collector mismatch moves its gain through the Miller feedback (0.096 dB for 10 % more area on one unit, confirmed in a transient). The drive was raised about 1.7 times and the follower made stiffer (below), for 0.73 dB. The AC mismatch sensitivity of the buffer read 3 times below the transient's at -20 dBm, so sensitivities were taken from transients at the calibration level.
+
+Follower sink capacitance
+   The detector buffer's follower sank its current through a wide NMOS, whose overlap capacitance loaded the follower output and cost 4.4 dB at 30 GHz. An rppd sink gives 2.6 dB more at the same current. It makes the follower current follow Vbe and the supply, so the drive is about half at ss_cold (77 mV against 113 mV at tt).
+
+Buffer coil against the detectors' capacitance
+   Detuning the buffer coil to 660 pH nulled the small-signal Miller sensitivity but let the gain follow the detectors' large-signal input capacitance instead (0.65 dB in one sample). The coil stays at 690 pH, near the large-signal peak.
 
 Settling tail
    The collector step coupled through the 24 base-collector capacitances into the bias node and recovered slowly (12.5 ns to 2 %). Fixed with an NMOS cascode and a 500 ohm bias feed, for 6 ns.
@@ -66,6 +87,9 @@ Balance of the loop
 Calibration run time
    With a 1 ps maximum step over the whole 160 ns the calibration testbench had not finished after 30 minutes of one core at tt, and without a maximum step it took smaller steps still (about 100,000 points in 70 ns). The XSPICE bridges of the controller make ngspice cut trtol to 1 for the whole circuit. Restoring 7 with ``xtrtol`` took a 50 ns probe at tt from 5.1 to 3.5 minutes with the same output amplitude to 0.01 %. Reset is now released at 1 ns and the run ends at 141 ns. At trapezoidal and 0.5 ps a corner took 18 CPU-minutes at tt, within the 35-minute budget of a corner but far above the 5 minutes first planned.
 
+Balance after the match improved
+   The better input match of the retuned core raised 20 log\|1+Sdd11\| at the settled codes by 0.3 to 0.5 dB, and the loop settled up to 0.86 dB high (``balance``, ss_hot). The pad's series rppd was shortened from 6.07 to 4.9 um, which holds the predicted balance within -0.44 to +0.21 dB at the five corners and -0.39 to +0.11 dB at the crossings. Near 5.2 um ss_cold and one crossing cross into the next code and read +0.45 and +0.54 dB, and ff_cold stays at -0.44 dB from 4.9 to 5.2 um, so the margin is narrow at both ends.
+
 Ideal source in the offset testbench
    The first offset testbench found the StrongARM's own offset with a behavioural source in series between cmp_pre and cmp_sa, and fed the bias from ideal current sources. Fixed: the output tone now ramps through the balance while cmp_sa is clocked at 1 GHz, the preamplifier output is read at the flip edge, and bias_ptat feeds every block.
 
@@ -82,4 +106,4 @@ Operating point before a co-simulation
    An ``op`` ahead of the transient starts the controller's d_cosim instance, and the transient then stops with "VVP already run". ``powerup`` compares the bias at reset release with a copy of the bias and amplifier powered from the start of the same transient instead.
 
 Channel rows on the extracted core
-   The schematic core gave 7.3 dB of top-code gain at tt and the extracted core 3.9 dB, with the phase spread 3.3 to 10.0 degrees and the input match -7.6 to -5.8 dB (``sparam``, tt). Without its wire capacitance the extracted core gave 8.2 dB. Capacitance to ground cost 2.3 dB and coupling 0.9 dB. The largest were 17 fF on each collector, 11 fF on each base, 9 to 12 fF on the attenuator's inner nodes and 13.5 fF across the source and drain strips of the 8 and 4 dB series switches.
+   The schematic core gave 7.3 dB of top-code gain at tt and the extracted core 3.9 dB, with the phase spread 3.3 to 10.0 degrees and the input match -7.6 to -5.8 dB (``sparam``, tt). Without its wire capacitance the extracted core gave 8.2 dB. Capacitance to ground cost 2.3 dB and coupling 0.9 dB. The largest were 17 fF on each collector, 11 fF on each base, 9 to 12 fF on the attenuator's inner nodes and 13.5 fF across the source and drain strips of the 8 and 4 dB series switches. The amplifier and attenuator entries above give the fixes.

@@ -77,26 +77,18 @@ C {sg13g2_pr/cap_cmim.sym} 300 640 0 0 {name=C8 model=cap_cmim w=31.62u l=31.62u
 C {lab_pin.sym} 300 610 0 0 {name=p42 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 670 0 0 {name=p43 sig_type=std_logic lab=vss}
 T {local supply decoupling for the collector coils} 390 630 0 0 0.2 0.2 {}
-T {wire estimates} 600 340 0 0 0.2 0.2 {}
-C {capa.sym} 600 440 0 0 {name=C11 value=5f}
 C {lab_pin.sym} 600 410 0 0 {name=p44 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 600 470 0 0 {name=p45 sig_type=std_logic lab=vss}
-C {capa.sym} 700 440 0 0 {name=C12 value=5f}
 C {lab_pin.sym} 700 410 0 0 {name=p46 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 700 470 0 0 {name=p47 sig_type=std_logic lab=vss}
-C {capa.sym} 800 440 0 0 {name=C13 value=5f}
 C {lab_pin.sym} 800 410 0 0 {name=p48 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 800 470 0 0 {name=p49 sig_type=std_logic lab=vss}
-C {capa.sym} 900 440 0 0 {name=C14 value=5f}
 C {lab_pin.sym} 900 410 0 0 {name=p50 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 900 470 0 0 {name=p51 sig_type=std_logic lab=vss}
-C {capa.sym} 1000 440 0 0 {name=C15 value=3f}
 C {lab_pin.sym} 1000 410 0 0 {name=p52 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1000 470 0 0 {name=p53 sig_type=std_logic lab=vss}
-C {capa.sym} 1100 440 0 0 {name=C16 value=3f}
 C {lab_pin.sym} 1100 410 0 0 {name=p54 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1100 470 0 0 {name=p55 sig_type=std_logic lab=vss}
-C {capa.sym} 1200 440 0 0 {name=C17 value=5f}
 C {lab_pin.sym} 1200 410 0 0 {name=p56 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1200 470 0 0 {name=p57 sig_type=std_logic lab=vss}
 T {short stubs to the coil pads, about 20 um each} 600 500 0 0 0.2 0.2 {}

@@ -20,10 +20,8 @@ C {sg13g2_pr/rhigh.sym} 1040 0 0 0 {name=R5 w=0.5e-6 l=2.0e-6 model=rhigh body=v
 C {lab_pin.sym} 1040 -30 0 0 {name=l9 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1040 30 0 0 {name=l10 sig_type=std_logic lab=vss}
 T {biases the switch node} 1060 50 0 0 0.2 0.2 {}
-C {capa.sym} 1300 0 0 0 {name=C6 value=2f m=1}
 C {lab_pin.sym} 1300 -30 0 0 {name=l11 sig_type=std_logic lab=p}
 C {lab_pin.sym} 1300 30 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {wire load estimate} 1320 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 260 0 0 {name=C10 model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 230 0 0 {name=l19 sig_type=std_logic lab=n}
 C {lab_pin.sym} 520 290 0 0 {name=l20 sig_type=std_logic lab=yn}
@@ -33,7 +31,6 @@ C {lab_pin.sym} 780 290 0 0 {name=l22 sig_type=std_logic lab=xn}
 C {sg13g2_pr/rhigh.sym} 1040 260 0 0 {name=R12 w=0.5e-6 l=2.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 230 0 0 {name=l23 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1040 290 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {capa.sym} 1300 260 0 0 {name=C13 value=2f m=1}
 C {lab_pin.sym} 1300 230 0 0 {name=l25 sig_type=std_logic lab=n}
 C {lab_pin.sym} 1300 290 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M15 w=5.8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -65,12 +65,8 @@ C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=C13 model=cap_cmim w=2.2e-6 l=2.2e-
 T {as C8} 820 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 170 0 0 {name=l27 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 800 230 0 0 {name=l28 sig_type=std_logic lab=outap}
-C {capa.sym} 1000 200 0 0 {name=C14 value=1f m=1}
-T {wire load estimate} 1020 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 170 0 0 {name=l29 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1000 230 0 0 {name=l30 sig_type=std_logic lab=vss}
-C {capa.sym} 1200 200 0 0 {name=C15 value=1f m=1}
-T {wire load estimate} 1220 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 170 0 0 {name=l31 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1200 230 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=R16 w=3.0e-6 l=0.645e-6 model=rppd body=vss spiceprefix=X b=0 m=3}
@@ -127,12 +123,8 @@ C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=C28 model=cap_cmim w=2.2e-6 l=2.2e-
 T {as C8} 620 650 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 570 0 0 {name=l59 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 600 630 0 0 {name=l60 sig_type=std_logic lab=outan}
-C {capa.sym} 800 600 0 0 {name=C29 value=1f m=1}
-T {wire load estimate} 820 650 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 570 0 0 {name=l61 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 800 630 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {capa.sym} 1000 600 0 0 {name=C30 value=1f m=1}
-T {wire load estimate} 1020 650 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 570 0 0 {name=l63 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1000 630 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 1200 600 0 0 {name=R31 w=0.5e-6 l=5.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}

@@ -49,12 +49,8 @@ C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C9 model=cap_cmim w=4.2e-6 l=4.2e-6 m
 T {as C6} 20 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 170 0 0 {name=l19 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 0 230 0 0 {name=l20 sig_type=std_logic lab=outap}
-C {capa.sym} 200 200 0 0 {name=C10 value=1f m=1}
-T {wire load estimate} 220 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 170 0 0 {name=l21 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 200 230 0 0 {name=l22 sig_type=std_logic lab=vss}
-C {capa.sym} 400 200 0 0 {name=C11 value=1f m=1}
-T {wire load estimate} 420 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 170 0 0 {name=l23 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 400 230 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=R12 w=3.0e-6 l=0.645e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
@@ -95,12 +91,8 @@ C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=C20 model=cap_cmim w=4.2e-6 l=4.2e-
 T {as C6} 620 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 370 0 0 {name=l43 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 600 430 0 0 {name=l44 sig_type=std_logic lab=outan}
-C {capa.sym} 800 400 0 0 {name=C21 value=1f m=1}
-T {wire load estimate} 820 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 370 0 0 {name=l45 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 800 430 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {capa.sym} 1000 400 0 0 {name=C22 value=1f m=1}
-T {wire load estimate} 1020 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 370 0 0 {name=l47 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1000 430 0 0 {name=l48 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 1200 400 0 0 {name=R23 w=0.5e-6 l=9.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}

@@ -41,12 +41,8 @@ C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C7 model=cap_cmim w=7.0e-6 l=7.0e-6 
 T {as C5} 1220 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 -30 0 0 {name=l15 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1200 30 0 0 {name=l16 sig_type=std_logic lab=outap}
-C {capa.sym} 1400 0 0 0 {name=C8 value=1f m=1}
-T {wire load estimate} 1420 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 -30 0 0 {name=l17 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1400 30 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {capa.sym} 0 200 0 0 {name=C9 value=1f m=1}
-T {wire load estimate} 20 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 170 0 0 {name=l19 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 0 230 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=R10 w=3.0e-6 l=0.645e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -79,12 +75,8 @@ C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=C16 model=cap_cmim w=7.0e-6 l=7.0e
 T {as C5} 1420 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 170 0 0 {name=l35 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1400 230 0 0 {name=l36 sig_type=std_logic lab=outan}
-C {capa.sym} 0 400 0 0 {name=C17 value=1f m=1}
-T {wire load estimate} 20 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 370 0 0 {name=l37 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 0 430 0 0 {name=l38 sig_type=std_logic lab=vss}
-C {capa.sym} 200 400 0 0 {name=C18 value=1f m=1}
-T {wire load estimate} 220 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 370 0 0 {name=l39 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 200 430 0 0 {name=l40 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 400 400 0 0 {name=R19 w=0.5e-6 l=5.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}

@@ -23,10 +23,8 @@ C {sg13g2_pr/rhigh.sym} 1300 0 0 0 {name=R6 w=0.5e-6 l=2.0e-6 model=rhigh body=v
 C {lab_pin.sym} 1300 -30 0 0 {name=l11 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1300 30 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {biases the switch node} 1320 50 0 0 0.2 0.2 {}
-C {capa.sym} 1560 0 0 0 {name=C7 value=2f m=1}
 C {lab_pin.sym} 1560 -30 0 0 {name=l13 sig_type=std_logic lab=p}
 C {lab_pin.sym} 1560 30 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {wire load estimate} 1580 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 780 260 0 0 {name=C11 model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 780 230 0 0 {name=l21 sig_type=std_logic lab=n}
 C {lab_pin.sym} 780 290 0 0 {name=l22 sig_type=std_logic lab=yn}
@@ -39,7 +37,6 @@ C {lab_pin.sym} 1300 290 0 0 {name=l26 sig_type=std_logic lab=xn}
 C {sg13g2_pr/rhigh.sym} 1560 260 0 0 {name=R14 w=0.5e-6 l=2.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 230 0 0 {name=l27 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1560 290 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {capa.sym} 0 520 0 0 {name=C15 value=2f m=1}
 C {lab_pin.sym} 0 490 0 0 {name=l29 sig_type=std_logic lab=n}
 C {lab_pin.sym} 0 550 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 520 0 0 {name=M17 w=3.0u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
