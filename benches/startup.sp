@@ -7,7 +7,8 @@ vsupply supply 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 rsupply supply vdd 0.2
 xbias vdd 0 iamp vbp bias_ptat
 vref iamp bias 0
-xamp inp inn bp bn cp cn outp outn bias vdd 0 amp_pair
+* the drawn core carries the amplifier, its switch gates at 0 v
+xcore inp inn outp outn 0 0 0 0 0 0 0 0 bp bn cp cn bias vdd 0 vga_core
 xcoils bp bn cp cn bias vdd 0 amp_coils
 rinp inp 0 50
 rinn inn 0 50
