@@ -45,6 +45,9 @@ Fine sections the loop cannot see
 Strip coupling of the bypass switches
    The kit's multi-finger switch couples about 3.2 fF between adjacent source and drain strips of a 9.6 um finger, which the device model does not hold. Across the 38.3 um bypass of the 8 dB section that made 12.7 fF, so the attenuating state led by about 7 degrees and the phase spread reached 6.8 degrees with the input match at -6.8 dB (``sparam`` on the extracted core, ss_cold and ss_hot). Cross-coupled caps across the section or a cap at the midpoint of a split arm corrected the phase but cost up to 1.4 dB of match and 0.7 dB of gain. Fixed by narrowing the bypass to 26.4 um, whose lost gain a smaller stopper recovered. The spread is now 3.7 to 4.9 degrees over the corners.
 
+Phase spread at the slow-MOS fast-HBT crossing
+   At mos_slow_hbt_fast the spread was 6.36 degrees (``sparam`` of the crossings configuration, extracted core), set by codes 15 and 16. The 1 dB arm's loaded state lagged 2.3 degrees, because the arm is capacitive (about 35 ohm of reactance against 110 ohm), where the 8 dB section already leads 1.7 degrees. Larger 8 dB or 4 dB arm cmims reached 5.97 to 6.10 degrees but moved the gain near code 12 at ff_cold, where the balance has the least margin. Fixed with a 14 um cmim and a 4.2 um switch in the 1 dB arm, which keep its step and the code-12 gain, for 3.0 to 5.7 degrees over the corners and crossings.
+
 Steps on the extracted core
    The ground capacitance of the attenuator's inner nodes (9 to 12 fF each) and the retuned amplifier input spread the steps to 0.29 to 1.27 dB. Fixed by larger arm cmims and wider switches in the fine arms and the 8 dB arm, for 0.35 to 0.72 dB. The 2 dB carry (steps 3 to 4 and 11 to 12) still moves about 0.3 dB between cold and hot with the on-resistance of its bypass. Narrowing (7.5 um) or widening (9.2 um) that bypass or resizing its arm did not close the gap, which needs a smaller share of the section's loss in the bypass.
 

@@ -19,7 +19,7 @@ C {sg13g2_pr/rhigh.sym} 200 0 0 0 {name=R2 w=0.5e-6 l=1.0e-6 model=rhigh body=vs
 T {gate feed, settles the bypass gate in about 1 ns} 220 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 -30 0 0 {name=l3 sig_type=std_logic lab=b}
 C {lab_pin.sym} 200 30 0 0 {name=l4 sig_type=std_logic lab=gsp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M3 w=37.05u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M3 w=37.04u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {bypass: 37 um trades on-resistance against junction capacitance} 420 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=gsp}
@@ -61,7 +61,7 @@ C {sg13g2_pr/rhigh.sym} 800 200 0 0 {name=R13 w=0.5e-6 l=1.0e-6 model=rhigh body
 T {as R2} 820 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 170 0 0 {name=l27 sig_type=std_logic lab=b}
 C {lab_pin.sym} 800 230 0 0 {name=l28 sig_type=std_logic lab=gsn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M14 w=37.05u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M14 w=37.04u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as M3} 1020 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 170 0 0 {name=l29 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 980 200 0 0 {name=l30 sig_type=std_logic lab=gsn}
