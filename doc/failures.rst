@@ -91,7 +91,7 @@ Calibration run time
    With a 1 ps maximum step over the whole 160 ns the calibration testbench had not finished after 30 minutes of one core at tt, and without a maximum step it took smaller steps still (about 100,000 points in 70 ns). The XSPICE bridges of the controller make ngspice cut trtol to 1 for the whole circuit. Restoring 7 with ``xtrtol`` took a 50 ns probe at tt from 5.1 to 3.5 minutes with the same output amplitude to 0.01 %. Reset is now released at 1 ns and the run ends at 141 ns. At trapezoidal and 0.5 ps a corner took 18 CPU-minutes at tt, within the 35-minute budget of a corner but far above the 5 minutes first planned.
 
 Balance after the match improved
-   The better input match of the retuned core raised 20 log\|1+Sdd11\| at the settled codes by 0.3 to 0.5 dB, and the loop settled up to 0.86 dB high (``balance``, ss_hot). The pad's series rppd was shortened from 6.07 to 4.9 um, which holds the predicted balance within -0.44 to +0.21 dB at the five corners and -0.39 to +0.11 dB at the crossings. Near 5.2 um ss_cold and one crossing cross into the next code and read +0.45 and +0.54 dB, and ff_cold stays at -0.44 dB from 4.9 to 5.2 um, so the margin is narrow at both ends.
+   The better input match of the retuned core raised 20 log\|1+Sdd11\| at the settled codes by 0.3 to 0.5 dB, and the loop settled up to 0.86 dB high (``balance``, ss_hot). The pad's series rppd was shortened from 6.07 to 4.9 um, which held the predicted balance within -0.44 to +0.21 dB at the five corners and crossings, and -0.39 to +0.17 dB after the later change to the 1 dB arm. Near 5.2 um ss_cold and one crossing cross into the next code and read +0.45 and +0.54 dB, and ff_cold stayed at -0.44 dB from 4.9 to 5.2 um, so the margin is narrow at both ends.
 
 Ideal source in the offset testbench
    The first offset testbench found the StrongARM's own offset with a behavioural source in series between cmp_pre and cmp_sa, and fed the bias from ideal current sources. Fixed: the output tone now ramps through the balance while cmp_sa is clocked at 1 GHz, the preamplifier output is read at the flip edge, and bias_ptat feeds every block.
