@@ -88,7 +88,7 @@ Balance of the loop
    The budgeted pad ratio of 3.25 dB assumed a small input reflection. In the channel 20 log\|1+Sdd11\| is -1.5 to -2.0 dB over the settling codes at tt (``sparam``), because the input detector's tap and the attenuator load the port. The pad's series resistors were lengthened from 1.3 to 2.27 um, which puts the nominal flip of the loop at a port ratio of 5.3 dB (``offset`` without mismatch). That places the balance between codes 27 and 28 at tt.
 
 Calibration run time
-   With a 1 ps maximum step over the whole 160 ns the calibration testbench had not finished after 30 minutes of one core at tt, and without a maximum step it took smaller steps still (about 100,000 points in 70 ns). The XSPICE bridges of the controller make ngspice cut trtol to 1 for the whole circuit. Restoring 7 with ``xtrtol`` took a 50 ns probe at tt from 5.1 to 3.5 minutes with the same output amplitude to 0.01 %. Reset is now released at 1 ns and the run ends at 141 ns. At trapezoidal and 0.5 ps a corner took 18 CPU-minutes at tt, within the 35-minute budget of a corner but far above the 5 minutes first planned.
+   With a 1 ps maximum step over the whole 160 ns the calibration testbench had not finished after 30 minutes of one core at tt, and without a maximum step it took smaller steps still (about 100,000 points in 70 ns). The XSPICE bridges of the controller make ngspice cut trtol to 1 for the whole circuit. Restoring 7 with ``xtrtol`` took a 50 ns probe at tt from 5.1 to 3.5 minutes with the same output amplitude to 0.01 %. Reset is now released at 1 ns and the run ends at 141 ns. At trapezoidal and 0.5 ps a corner took 18 CPU-minutes at tt on an idle machine and about 30 minutes in CI, with all eight cores busy, within the 35-minute budget of a corner but far above the 5 minutes first planned.
 
 Balance after the match improved
    The better input match of the retuned core raised 20 log\|1+Sdd11\| at the settled codes by 0.3 to 0.5 dB, and the loop settled up to 0.86 dB high (``balance``, ss_hot). The pad's series rppd was shortened from 6.07 to 4.9 um, which held the predicted balance within -0.44 to +0.21 dB at the five corners and crossings, and -0.39 to +0.17 dB after the later change to the 1 dB arm. Near 5.2 um ss_cold and one crossing cross into the next code and read +0.45 and +0.54 dB, and ff_cold stayed at -0.44 dB from 4.9 to 5.2 um, so the margin is narrow at both ends.
