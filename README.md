@@ -77,7 +77,7 @@ The locked corners are tt, ss at 1.14 V and ff at 1.26 V, each of the last two a
 | passive_fast_device_slow | ss | 1.2 V, 27 C | bcs | bcs | wcs |
 | fast_hot_low | ff | 1.14 V, 95 C | bcs | bcs | bcs |
 
-Every row of that configuration passed in the CI run. Before the last changes the crossings found three misses, which were mended: the phase spread at mos_slow_hbt_fast (6.36 degrees, fixed in the 1 dB arm), the predicted balance at fast_hot_low and mos_slow_hbt_fast (+0.74 and +0.54 dB, fixed by the pad trim), and the input match at rhigh_clow and passive_fast_device_slow (-6.96 to -6.99 dB, fixed by the narrower 8 dB bypass).
+Every row of that configuration passed in the CI run. Before the last changes the crossings found three misses, which were mended: the phase spread at mos_slow_hbt_fast (6.36 degrees, fixed in the 1 dB arm), the predicted balance at fast_hot_low and mos_slow_hbt_fast (+0.74 and +0.54 dB, fixed by the pad trim), and the input match at rhigh_clow, mos_slow_hbt_fast and passive_fast_device_slow (-6.96 to -6.99 dB, fixed by the narrower 8 dB bypass). The bias bench could not run there at first, because the amplifier had moved into vga_core, and it now loads the bias with the drawn core.
 
 ## Power-up
 
