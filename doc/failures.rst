@@ -110,3 +110,23 @@ Operating point before a co-simulation
 
 Channel rows on the extracted core
    The schematic core gave 7.3 dB of top-code gain at tt and the extracted core 3.9 dB, with the phase spread 3.3 to 10.0 degrees and the input match -7.6 to -5.8 dB (``sparam``, tt). Without its wire capacitance the extracted core gave 8.2 dB. Capacitance to ground cost 2.3 dB and coupling 0.9 dB. The largest were 17 fF on each collector, 11 fF on each base, 9 to 12 fF on the attenuator's inner nodes and 13.5 fF across the source and drain strips of the 8 and 4 dB series switches. The amplifier and attenuator entries above give the fixes.
+
+Budgets still open
+------------------
+
+These budgets of the plan are missed while the rows that they feed are met. Figures are from the CI run recorded in the README unless a testbench is named.
+
+Amplifier alone
+   The pair alone (``block_amp``, 50 ohm a side) gives 12.2 dB at ss_cold against a 14.5 dB budget, 11.5 to 16.0 dB over the corners against a 3 dB spread, and an input reflection of -3 to -4 dB against -20 dB. Its input network was retuned to absorb the attenuator's output capacitance on the extracted core, so it is matched only in the channel, where the input match row holds at -7.3 dB or better.
+
+Steps near balance
+   The steps within 2 dB of balance span 0.28 to 0.88 dB over the corners and crossings (``balance`` near_step figures) against 0.5 +- 0.06 dB, and the steps that the loop sees 0.19 to 0.95 dB. The 2 dB carry follows the bypass on-resistance with temperature, as described above. The predicted balance and the calibrations stay within 0.4 dB.
+
+Port term over the corners
+   20 log\|1+Sdd11\| at the settled code moves from -0.08 to +0.61 dB over the corners and crossings against a 0.05 dB budget, because the core's input match moves with the switch on-resistance and the amplifier's input network. The pad trim holds the predicted balance within -0.39 to +0.05 dB regardless.
+
+Power at tt
+   The channel takes 17.2 mW at tt against the 16.5 mW of the plan, within the 18 mW row. The detector buffers' larger drive for the loop offset added 0.9 mW.
+
+Reflection of each section
+   The plan asks that each section's reflection move by at most 0.01 in its real part between states. It is not measured by any testbench, and the 0.5 and 1 dB sections are shunt arms, which do not hold their input in both states.
