@@ -123,7 +123,7 @@ Steps near balance
    The steps within 2 dB of balance span 0.28 to 0.88 dB over the corners and crossings (``balance`` near_step figures) against 0.5 +- 0.06 dB, and the steps that the loop sees 0.19 to 0.95 dB. The 2 dB carry follows the bypass on-resistance with temperature, as described above. The predicted balance and the calibrations stay within 0.4 dB.
 
 Port term over the corners
-   20 log\|1+Sdd11\| at the settled code moves from -0.08 to +0.61 dB over the corners and crossings against a 0.05 dB budget, because the core's input match moves with the switch on-resistance and the amplifier's input network. The pad trim holds the predicted balance within -0.39 to +0.05 dB regardless.
+   20 log\|1+Sdd11\| at the settled code moves from -0.08 to +0.61 dB over the corners and crossings against a 0.05 dB budget, because the core's input match moves with the switch on-resistance and the amplifier's input network. The pad trim holds the predicted balance within -0.39 to +0.17 dB regardless.
 
 Power at tt
    The channel takes 17.2 mW at tt against the 16.5 mW of the plan, within the 18 mW row. The detector buffers' larger drive for the loop offset added 0.9 mW.
