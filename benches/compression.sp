@@ -63,12 +63,13 @@ foreach step 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     end
   end
 end
+* without a 1 db point below the rating there is no p1db to print, only the compression reached
+let compression_db = gain[0] - gain[16]
+print compression_db
 if found = 1
   print p1db_dbm
 else
-  echo compression: the gain stays within 1 db up to -6 dbm, where the sweep stops at the switches' rating
-  let p1db_dbm = -6
-  print p1db_dbm
+  echo compression: no 1 db point up to -6 dbm, where the sweep stops at the switches' rating
 end
 .endc
 .end

@@ -21,9 +21,10 @@ rsource_in emf_in rf_inn 50
 rterm_ip rf_inp 0 50
 rterm_in rf_inn 0 50
 
-* output port near balance, the same envelope 3.53 dB up
-bsource_op emf_op 0 v = 1.5007 * v(env) * sin(2*pi*30e9*time)
-bsource_on emf_on 0 v = -1.5007 * v(env) * sin(2*pi*30e9*time)
+* output port at the nominal flip ratio of the two chains, block_det balance_db at tt, as in offset
+.param balance_db = 2.72
+bsource_op emf_op 0 v = pwr(10, {balance_db}/20) * v(env) * sin(2*pi*30e9*time)
+bsource_on emf_on 0 v = -pwr(10, {balance_db}/20) * v(env) * sin(2*pi*30e9*time)
 rsource_op emf_op rf_outp 50
 rsource_on emf_on rf_outn 50
 rterm_op rf_outp 0 50

@@ -67,7 +67,8 @@ meas tran line_release avg v(xdut.xchan.vbp) from=$&t_before to=$&release
 meas tran line_steady avg v(steady_line) from=$&t_before to=$&release
 let bias_error_mv = (bias_release - bias_steady) * 1e3
 let line_error_mv = (line_release - line_steady) * 1e3
-meas tran code_release max v(code4) from=0 to=$&release
+let code_sum = v(code4) + v(code3) + v(code2) + v(code1) + v(code0)
+meas tran code_release max code_sum from=0 to=$&release
 meas tran tone_release max v(tone_en) from=0 to=$&release
 
 meas tran t_reset when v(rst_n)=0.6 rise=1

@@ -96,6 +96,12 @@ Balance after the match improved
 Ideal source in the offset testbench
    The first offset testbench found the StrongARM's own offset with a behavioural source in series between cmp_pre and cmp_sa, and fed the bias from ideal current sources. Fixed: the output tone now ramps through the balance while cmp_sa is clocked at 1 GHz, the preamplifier output is read at the flip edge, and bias_ptat feeds every block.
 
+Compression figure without a 1 dB point
+   Once the sweep stopped at -6 dBm, the lowest-code gain moved by only 0.02 dB, and ``compression`` printed the end of the sweep as p1db_dbm, a figure that no simulation had made. It now prints p1db_dbm only where the gain falls by 1 dB, and prints the compression reached (compression_db) otherwise.
+
+Stale balance in the detector testbench
+   After the pad trim ``detector`` still drove the output port 3.53 dB above the input, the earlier nominal ratio, so its second detector and its sensing power were read away from balance. It now uses 2.72 dB, the value ``offset`` uses.
+
 Testbench control scripts
    A ``>`` inside a ``let`` in an ngspice control block is taken as an output redirect and voids the run. Comparisons use ``gt``.
 

@@ -61,6 +61,8 @@ The calibration of the same run, at 30 GHz with a -20 dBm tone:
 
 The specification sets the power at tt alone.
 
+Since that run the compression testbench prints p1db_dbm only where the gain falls by 1 dB. Up to -6 dBm, where the sweep stops at the switches' rating, the lowest-code gain moves by 0.02 dB at tt, so the p1db row reads not measured, and the -6 dBm in the table is the end of the sweep, not a measured p1db. The detector testbench now drives the output port at the trimmed pad's nominal ratio (2.72 dB) instead of the earlier 3.53 dB.
+
 The calibration settles 13 clock cycles after reset release at every corner. Figures of the rows at the crossings are in `build/signoff/crossings/spec/table.md` of the same run, and the core's own row (core_gain) in `build/signoff/vga_core/spec/table.md`.
 
 ## Corners and crossings
@@ -83,12 +85,12 @@ Every row of that configuration passed in the CI run. Before the last changes th
 
 `make powerup` ramps vdd from 0 in 10 us, holds rst_n low until 10 us after vdd passes 1.14 V, and runs the controller and the whole channel through calibration. The bias and the sensing line at reset release are compared with a copy of the bias and amplifier powered from the start of the same run. The ramp and the wait take the integrator's own steps, so the settled code shows the sequence, and the converged calibration that follows in the same target gives the gain figure.
 
-| Corner | Bias at release against steady | Sensing line against steady | Code and tone_en before release | Cycles | Settled code | Run |
+| Corner | Bias at release against steady | Sensing line against steady | code4 and tone_en before release | Cycles | Settled code | Run |
 |---|---|---|---|---|---|---|
-| tt | -0.009 mV | -2.8 mV | 0, 0 | 13 | 19 | `signoff sim benches/powerup.toml powerup --corner tt`, schematic blocks, extracted core |
+| tt | -0.009 mV | -2.8 mV | 0, 0 | 13 | 19 | `signoff sim benches/powerup.toml powerup --corner tt`, schematic |
 | ss_cold | -0.010 mV | -1.9 mV | 0, 0 | 13 | 23 | the same at ss_cold |
 
-The converged calibration of the CI run settled on code 18 at tt and code 22 at ss_cold, one code below the power-up runs, whose coarse steps read the 30 GHz amplitude less exactly.
+These runs read code4 alone before release. The testbench now reads all five code bits, and has not been rerun since. The converged calibration of the CI run settled on code 18 at tt and code 22 at ss_cold, one code below the power-up runs, whose coarse steps read the 30 GHz amplitude less exactly.
 
 ## Layout
 
@@ -146,7 +148,7 @@ A search takes two clock cycles a bit. The comparator decides on the falling edg
 | `spice/` | the levels above the leaves: coil, att5, vga_core, amp_coils, sense, channel, kavga |
 | `layout/` | the Magic script of vga_core, the KLayout steps before and after it, and the picture script |
 | `rtl/` | kavga_ctrl, the binary-search controller, and kavga_cosim, its wrapper for d_cosim |
-| `benches/` | ngspice testbenches of the rows, of single blocks and of the power-up, with their cell lists and the crossing corners |
+| `benches/` | ngspice testbenches of the rows, of single blocks and of the power-up, with their cell lists, the crossing corners and the rows shared by the corners and the crossings |
 | `meas/` | mixed-mode S-parameter and balance figures, run after the `sparam` and `balance` testbenches |
 | `signoff/` | the configurations (kavga, crossings, vga_core), a copy of the locked limits, and the open items in `signoff/pending` |
 | `tests/` | unit tests of `meas/`, and the planted faults in `tests/faults/` |
