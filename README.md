@@ -15,7 +15,7 @@ rf_in(p/n) ---+--[ att5: 8 | 4 | 2 dB pi, 1 | 0.5 dB arms ]--[ C | L  amp_pair  
 
 ## Results
 
-The table is the one that `signoff run signoff/kavga.toml` wrote in the CI run of commit 06d63ce, made from a clean clone on 2026-12-20 (`build/signoff/kavga/spec/table.md`). The RF rows (gain, phase, match, stability) and every other testbench see vga_core as extracted from its layout, with capacitance only, and the blocks outside the core as schematics. signoff's status column says "on the schematic" for every row because the deck holds schematic-only cells too.
+The table is the one that `signoff run signoff/kavga.toml` wrote in the CI run of commit 06d63ce, made from a clean clone on 2026-12-20 (`build/signoff/kavga/spec/table.md`). The RF rows (gain, phase, match, stability) and every other testbench see vga_core as extracted from its layout, with capacitance only, and the blocks outside the core as schematics. signoff's status column says "on the schematic" for every row, although the run logs show the extracted net names of vga_core in these runs.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
