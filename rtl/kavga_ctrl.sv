@@ -21,6 +21,16 @@ module kavga_ctrl (
 
     assign reset_n = reset_sync[1];
 
+    // cal_en comes from another clock domain; its synchroniser fills during the reset release
+    logic [1:0] cal_en_sync;
+    logic       cal_en_s;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) cal_en_sync <= 2'b00;
+        else        cal_en_sync <= {cal_en_sync[0], cal_en};
+
+    assign cal_en_s = cal_en_sync[1];
+
     // successive approximation, two cycles a bit
     logic [4:0] trial;
     logic       decide;
@@ -37,8 +47,8 @@ module kavga_ctrl (
             cal_done    <= 1'b0;
             cal_en_last <= 1'b0;
         end else begin
-            cal_en_last <= cal_en;
-            if (!cal_en) begin
+            cal_en_last <= cal_en_s;
+            if (!cal_en_s) begin
                 code     <= code_in;
                 busy     <= 1'b0;
                 decide   <= 1'b0;
