@@ -8,7 +8,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all build netlist rtl test unit signoff blocks powerup picture clean
+.PHONY: all build netlist rtl test unit signoff blocks powerup picture records plots clean
 
 all: build
 	signoff sim signoff/kavga.toml calibration --corner tt | grep -E 'settled_code|gain_error_db|row cal_error'
@@ -69,6 +69,26 @@ signoff: build
 	done
 
 test: build unit signoff
+
+# long records on the model, with parameters from the model bench at one corner
+CORNER ?= tt
+RECORDS := build/records/$(CORNER)
+MODEL_SOURCES := model/records.sv model/kavga_model.sv rtl/kavga_ctrl.sv
+
+records: build
+	rm -rf $(RECORDS)
+	mkdir -p $(RECORDS)
+	signoff sim signoff/kavga.toml model --corner $(CORNER) --out $(RECORDS)/run | tee $(RECORDS).figures
+	iverilog -g2012 -o $(RECORDS)/records.vvp \
+	  -Precords.PARAMS='"$(CURDIR)/$(RECORDS)/run/spec/model/$(CORNER)/kavga_params.txt"' $(MODEL_SOURCES)
+	vvp -n $(RECORDS)/records.vvp > $(RECORDS)/records.txt
+	grep -E '^(calibration|level|band) ' $(RECORDS)/records.txt
+
+# the datasheet's plots, from a whole run's spec folder (SPEC) and its name (RUN)
+plots:
+	python3 doc/plots.py --spec $(SPEC) --run "$(RUN)" --settled $(SETTLED) \
+	  --records build/records/tt/records.txt --parameters build/records/tt/run/spec/model/tt/kavga_params.txt \
+	  --records-run "$(RECORDS_RUN)"
 
 BLOCKS := att:block_att att:block_att_cells amp:block_amp sense:block_cmp
 

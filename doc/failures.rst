@@ -117,6 +117,21 @@ Operating point before a co-simulation
 Channel rows on the extracted core
    The schematic core gave 7.3 dB of top-code gain at tt and the extracted core 3.9 dB, with the phase spread 3.3 to 10.0 degrees and the input match -7.6 to -5.8 dB (``sparam``, tt). Without its wire capacitance the extracted core gave 8.2 dB. Capacitance to ground cost 2.3 dB and coupling 0.9 dB. The largest were 17 fF on each collector, 11 fF on each base, 9 to 12 fF on the attenuator's inner nodes and 13.5 fF across the source and drain strips of the 8 and 4 dB series switches. The amplifier and attenuator entries above give the fixes.
 
+Controller and model
+--------------------
+
+Asynchronous cal_en
+   The controller sampled cal_en directly in three of its flops (the restart detector and the two branches of its state), so a cal_en edge near a clock edge could leave them disagreeing. cal_en now passes through a two-flop synchroniser that is cleared by rst_n and fills during the reset release, so the first search still ends 13 rising edges after rst_n rises.
+
+Detector polarity in the model
+   The model's first chain tables assumed outputs that rise with power. The chain sweep (``model``, tt) showed that both chains pull down from 0.944 V, by 0.12 V at -21 dBm at the input chain's own input and by 0.83 V 6 dB higher, and that the input chain's swing peaks and falls back above that level. At ff_cold the output chain's swing fell from 0.861 V at -18 dBm to 0.831 V at -12 dBm at its own input, and rose again to 0.899 V at -6 dBm, so a table cut at its largest swing was not monotonic and the model bench stopped there. The model now takes the swing from rest in either direction, stops each table at the first level where its swing stops growing, and holds that level beyond it.
+
+Phase across the band
+   The model's first phase tables were absolute angles at each frequency, so between 30.5 and 31 GHz, where the top code's phase wraps, the interpolated phase jumped by 180 degrees. The angle of the top code is now unwrapped across the band before the fit.
+
+Icarus versions
+   Icarus 12, which some hosts hold in /usr/bin, rejects ``break`` and ``continue`` in the model's parameter reader, and its string parameters cannot be passed down to an instance. The reader uses a guarded loop, and PARAMS is an untyped parameter.
+
 Budgets still open
 ------------------
 

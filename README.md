@@ -119,7 +119,7 @@ vga_core holds the attenuator and the amplifier pair, 168 by 77 um, with the p h
 | xschem | netlists the leaf schematics |
 | Magic | draws vga_core from `layout/vga_core.tcl` |
 | KLayout | places the npn13G2 cells and adds the resistor marks (`layout/gds_steps.py`), and draws the layout picture |
-| Icarus Verilog | compiles the controller for co-simulation |
+| Icarus Verilog | compiles the controller for co-simulation, and runs its testbench and reset test |
 | `signoff` | the project's sign-off, which runs DRC, LVS, extraction and every testbench; only its last line SIGNOFF PASS is signed off |
 | Python 3 with NumPy and pytest | the S-parameter and balance figures and their tests |
 
@@ -151,5 +151,5 @@ A search takes two clock cycles a bit. The comparator decides on the falling edg
 | `benches/` | ngspice testbenches of the rows, of single blocks and of the power-up, with their cell lists, the crossing corners and the rows shared by the corners and the crossings |
 | `meas/` | mixed-mode S-parameter and balance figures, run after the `sparam` and `balance` testbenches |
 | `signoff/` | the configurations (kavga, crossings, vga_core), a copy of the locked limits, and the open items in `signoff/pending` |
-| `tests/` | unit tests of `meas/`, and the planted faults in `tests/faults/` |
+| `tests/` | unit tests of `meas/`, the controller's Icarus testbench and reset test in `tests/logic/`, and the planted faults in `tests/faults/` |
 | `doc/` | design review, design failures and the layout picture |
