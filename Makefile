@@ -8,7 +8,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all build netlist rtl test unit signoff blocks powerup picture records plots clean
+.PHONY: all build netlist rtl flow test unit signoff blocks powerup picture records plots clean
 
 all: build
 	signoff sim signoff/kavga.toml calibration --corner tt | grep -E 'settled_code|gain_error_db|row cal_error'
@@ -22,6 +22,10 @@ rtl: build/rtl/kavga_cosim.vvp
 build/rtl/kavga_cosim.vvp: rtl/kavga_cosim.sv rtl/kavga_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ -s kavga_cosim $^
+
+# the controller through ORFS, timed at the slow and fast libraries
+flow:
+	@bash flow/run.sh
 
 # xschem comments out the top cell's .subckt lines, and decks include leaves by hand
 build/%.spice: xschem/%.sch | build/home/.xschem
