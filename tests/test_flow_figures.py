@@ -30,6 +30,12 @@ def test_worst_setup_slack_over_path_groups():
     assert figures.worst_slack(case("flow_setup.rpt")) == pytest.approx(3.4743)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_slack_in_either_order(order):
+    lines = ["    0.2814   slack (MET)", "   -0.0609   slack (VIOLATED)", "    1.5000   slack (MET)"][::order]
+    assert figures.worst_slack("\n".join(lines)) == pytest.approx(-0.0609)
+
+
 def test_violated_hold_slack_is_negative():
     assert figures.worst_slack(case("flow_hold_violated.rpt")) == pytest.approx(-0.0609)
 

@@ -107,6 +107,9 @@ vga_core holds the attenuator and the amplifier pair, 168 by 77 um, with the p h
 | `make test` | `make build`, the unit tests of the project's own measurements, and `signoff run` on every configuration in `signoff/` | see below |
 | `make blocks` | the block testbenches of the attenuator, amplifier and comparator at one corner (`CORNER=tt`) | a few minutes |
 | `make powerup` | the supply ramp through calibration, then the converged calibration, at tt and ss_cold | about 80 minutes |
+| `make flow` | the controller through the stock OpenROAD flow, with its slack at the slow and fast library corners | under a minute |
+| `make records` | the model bench at one corner (`CORNER=tt`), then the model's long records with those parameters | about 10 minutes |
+| `make plots` | the datasheet's plots from a whole run's results and the records (see `doc/datasheet.rst`) | seconds |
 
 `.ci/run` installs what it needs and calls `make test`. From a clean clone on this 8-core machine it took 39.5 minutes of wall time and 291 CPU-minutes in the run above. Each calibration corner takes about 30 minutes of one core, and the 30 offset samples about 2 minutes each. Only the last line of each `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -119,9 +122,11 @@ vga_core holds the attenuator and the amplifier pair, 168 by 77 um, with the p h
 | xschem | netlists the leaf schematics |
 | Magic | draws vga_core from `layout/vga_core.tcl` |
 | KLayout | places the npn13G2 cells and adds the resistor marks (`layout/gds_steps.py`), and draws the layout picture |
-| Icarus Verilog | compiles the controller for co-simulation, and runs its testbench and reset test |
+| Icarus Verilog 13 | compiles the controller for co-simulation, and runs the model, the controller's testbench and its reset test |
+| OpenROAD flow scripts under `$FLOW_HOME`, with Yosys and OpenROAD | the controller's synthesis, place and route, and timing (`flow/`) |
 | `signoff` | the project's sign-off, which runs DRC, LVS, extraction and every testbench; only its last line SIGNOFF PASS is signed off |
-| Python 3 with NumPy and pytest | the S-parameter and balance figures and their tests |
+| Python 3 with NumPy and pytest | the S-parameter, balance, model-parameter and flow figures and their tests |
+| Matplotlib | the datasheet's plots, outside CI |
 
 ## Ports
 
@@ -149,7 +154,9 @@ A search takes two clock cycles a bit. The comparator decides on the falling edg
 | `layout/` | the Magic script of vga_core, the KLayout steps before and after it, and the picture script |
 | `rtl/` | kavga_ctrl, the binary-search controller, and kavga_cosim, its wrapper for d_cosim |
 | `benches/` | ngspice testbenches of the rows, of single blocks and of the power-up, with their cell lists, the crossing corners and the rows shared by the corners and the crossings |
-| `meas/` | mixed-mode S-parameter and balance figures, run after the `sparam` and `balance` testbenches |
+| `meas/` | mixed-mode S-parameter and balance figures, run after the `sparam` and `balance` testbenches, and the model's parameters from its block runs |
 | `signoff/` | the configurations (kavga, crossings, vga_core), a copy of the locked limits, and the open items in `signoff/pending` |
-| `tests/` | unit tests of `meas/`, the controller's Icarus testbench and reset test in `tests/logic/`, and the planted faults in `tests/faults/` |
-| `doc/` | design review, design failures and the layout picture |
+| `model/` | the real-number SystemVerilog model, its characterisation bench (`characterise.py` with the chain sweep deck), the Icarus bench of its own figures and the long records |
+| `flow/` | the OpenROAD flow script of the controller, its design settings and constraints, and the figures it prints |
+| `tests/` | unit tests of `meas/` and `flow/`, the controller's Icarus testbench and reset test in `tests/logic/`, report excerpts in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review, design failures, the datasheet's plots and the script that makes them |
