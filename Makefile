@@ -90,7 +90,7 @@ records: build
 
 # the datasheet's plots, from a whole run's spec folder (SPEC) and its name (RUN)
 plots:
-	python3 doc/plots.py --spec $(SPEC) --run "$(RUN)" --settled $(SETTLED) \
+	python3 -m doc.plots --spec $(SPEC) --run "$(RUN)" --settled $(SETTLED) \
 	  --records build/records/tt/records.txt --parameters build/records/tt/run/spec/model/tt/kavga_params.txt \
 	  --records-run "$(RECORDS_RUN)"
 

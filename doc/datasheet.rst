@@ -110,17 +110,364 @@ The detectors compare port voltages, so the loop holds V(rf_out)/V(rf_in) at the
 Results
 -------
 
-RESULTS_TABLE
+The table is the one that ``signoff run signoff/kavga.toml`` wrote in the CI run of commit 71a79df, made from a clean clone on 2026-12-20 (``build/signoff/kavga/spec/table.md``). The View column says what was simulated: the extracted core is vga_core extracted from its layout with capacitance only, together with the blocks outside it as schematics. signoff's own status column reads "on the schematic" for every analog row, although the logs of those runs carry the extracted net names of vga_core, so the word is left out here. The loop offset and the detector settling are simulated on the sensing blocks alone, which are all schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 6 12 12 12
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - View
+     - Status
+   * - Top-code gain \|Sdd21\|, 28 to 32 GHz, extracted core
+     - at least 5
+     - 5.37
+     - dB
+     - ss_hot
+     - extracted core
+     - met
+   * - Lowest-code gain \|Sdd21\| at 30 GHz, extracted core
+     - at most 1
+     - -3.25
+     - dB
+     - ff_hot
+     - extracted core
+     - met
+   * - Peak-to-peak insertion phase of Sdd21 across the 32 codes at 30 GHz, extracted core
+     - at most 6
+     - 4.12
+     - deg
+     - ff_hot
+     - extracted core
+     - met
+   * - Input return loss \|Sdd11\| at every code, 28 to 32 GHz, extracted core
+     - at most -7
+     - -7.27
+     - dB
+     - ss_hot
+     - extracted core
+     - met
+   * - Rollett mu of the differential mode (Sdd), 0.5 to 110 GHz, every code
+     - at least 1
+     - 1.08
+     - 
+     - ss_hot
+     - extracted core
+     - met
+   * - Rollett mu of the common mode (Scc), 0.5 to 110 GHz, every code
+     - at least 1
+     - 1.09
+     - 
+     - ss_hot
+     - extracted core
+     - met
+   * - Gain error after calibration at 30 GHz, whole channel, typical corner
+     - at least -0.5, at most 0.5
+     - -0.251
+     - dB
+     - tt
+     - transistors, extracted core
+     - met
+   * - Gain error after calibration at 30 GHz, whole channel as transistors, nominal devices
+     - at least -0.5, at most 0.5
+     - -0.398
+     - dB
+     - ff_cold
+     - transistors, extracted core
+     - met
+   * - Clock cycles from reset release to a settled code, 100 MHz clock
+     - at most 16
+     - 13
+     - cycles
+     - tt
+     - transistors, extracted core
+     - met
+   * - Supply power at typical, transistors
+     - at most 18
+     - 17.2
+     - mW
+     - tt
+     - transistors, extracted core
+     - met
+   * - Detector filter settling after an 8 dB step of input power, to 2% of the step
+     - at most 20
+     - 17.4
+     - ns
+     - ff_cold
+     - schematic
+     - met
+   * - Loop offset from detectors to comparator, referred to channel gain, mean and 3 sigma, untrimmed
+     - at least -1, at most 1
+     - 0.712
+     - dB
+     - tt, 3sigma of 30 samples
+     - schematic
+     - met
+   * - Bias start-up, supply ramps of 10 ns and 100 us, to 5% of the final bias current
+     - at most 5
+     - 2.19
+     - us
+     - ss_hot
+     - extracted core
+     - met
+   * - Real-number model against transistors, top-code gain at 30 GHz
+     - at least -0.5, at most 0.5
+     - -0.0509
+     - dB
+     - ff_cold
+     - model against extracted core
+     - met
+   * - Failures of the self-checking controller bench
+     - at most 0
+     - 0
+     - 
+     - tt
+     - RTL with the model (Icarus)
+     - met
+   * - Outputs unknown after reset, Icarus
+     - at most 0
+     - 0
+     - 
+     - tt
+     - RTL (Icarus)
+     - met
+   * - Routing violations after the stock flow
+     - at most 0
+     - 0
+     - 
+     - tt
+     - routed controller
+     - met
+   * - Worst setup slack, slow library corner, 5% derate
+     - at least 0
+     - 0.628
+     - ns
+     - tt
+     - routed controller
+     - met
+   * - Worst hold slack, slow library corner, 5% derate
+     - at least 0
+     - 0.291
+     - ns
+     - tt
+     - routed controller
+     - met
+   * - Worst setup slack, fast library corner, 5% derate
+     - at least 0
+     - 1.14
+     - ns
+     - tt
+     - routed controller
+     - met
+   * - Worst hold slack, fast library corner, 5% derate
+     - at least 0
+     - 0.123
+     - ns
+     - tt
+     - routed controller
+     - met
+   * - Input 1 dB compression at the lowest code, 30 GHz
+     - at least -10
+     - 
+     - dBm
+     - 
+     - extracted core
+     - not measured (stretch)
+   * - Noise figure at the top code, 30 GHz, from .noise
+     - at most 8
+     - 13.1
+     - dB
+     - ss_hot
+     - extracted core
+     - missed (stretch)
+   * - Gain error at the code where the search settles, predicted from .ac of the detector drives at 30 GHz
+     - at least -0.5, at most 0.5
+     - -0.392
+     - dB
+     - ff_cold
+     - extracted core
+     - met
+   * - Transient gain at 30 GHz against .ac, top code, -40 dBm, the rf transients' integration setting
+     - at least -0.05, at most 0.05
+     - 0.00307
+     - dB
+     - ff_cold
+     - extracted core
+     - met
+   * - Transient gain at 30 GHz against .ac, code 21, -40 dBm, the rf transients' integration setting
+     - at least -0.05, at most 0.05
+     - -0.00209
+     - dB
+     - ss_hot
+     - extracted core
+     - met
+   * - Amplifier reference current against its T/R law, computed in the same run
+     - at least -5, at most 5
+     - 2.4
+     - %
+     - ff_hot
+     - extracted core
+     - met
+   * - Current of one sensing mirror unit on vbp against the same T/R law
+     - at least -5, at most 5
+     - 3.03
+     - %
+     - ff_cold
+     - extracted core
+     - met
+   * - Overshoot of the bias core's step response, released 30 mV off its operating point
+     - at most 10
+     - 0
+     - %
+     - tt
+     - extracted core
+     - met
+   * - Top-code gain of the real-number model at 30 GHz, from the block runs of the same corner
+     - at least 5
+     - 5.65
+     - dB
+     - ss_hot
+     - extracted core
+     - met
+
+In the same run ``signoff/crossings.toml`` passed every row at the seven crossings (the README lists the crossings), and ``signoff/vga_core.toml`` passed DRC, LVS and the core's own gain row. The four planted faults were caught:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 45 15
+
+   * - Planted slip
+     - What it does
+     - Caught by
+   * - ``tests/faults/det_pad_swapped_shunt.patch``
+     - the output pad's shunt rppd drawn with width and length swapped
+     - balance_error
+   * - ``tests/faults/bias_mirror_dropped_zero.patch``
+     - the amplifier's reference mirror drawn with 20 units instead of 200
+     - model_top_gain
+   * - ``tests/faults/vga_core_short_dc_return.patch``
+     - the rppd that holds the RF input lines at vss drawn 4.7 um long instead of 9.45 um
+     - LVS of vga_core
+   * - ``tests/faults/ctrl_decision_inverted.patch``
+     - the controller clears the trial bit on the wrong decision
+     - logic_bench
 
 Calibration at each corner
 --------------------------
 
-CALIBRATION_TABLE
+The whole channel as transistors, with the controller co-simulated from its RTL, a -20 dBm tone from a 100 ohm source at 30 GHz and the 100 ohm load, in the CI run of commit 71a79df. The model's calibration at the same corner, with the parameters that the ``model`` testbench made in the same run, is beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Settled code
+     - Gain error
+     - Cycles
+     - Supply power
+     - Model code
+     - Model gain error
+   * - tt
+     - 18
+     - -0.25 dB
+     - 13
+     - 17.22 mW
+     - 18
+     - -0.25 dB
+   * - ss_cold
+     - 22
+     - -0.03 dB
+     - 13
+     - 11.10 mW
+     - 22
+     - +0.01 dB
+   * - ss_hot
+     - 25
+     - +0.04 dB
+     - 13
+     - 16.37 mW
+     - 25
+     - +0.07 dB
+   * - ff_cold
+     - 12
+     - -0.40 dB
+     - 13
+     - 17.36 mW
+     - 13
+     - +0.04 dB
+   * - ff_hot
+     - 14
+     - -0.19 dB
+     - 13
+     - 25.42 mW
+     - 14
+     - -0.19 dB
+
+The specification sets the power at tt alone. At ff_cold the model settles one code above the transistors. Its balance there lies at 3.25 dB of gain near code 13, whose gain is 3.04 dB, while the transistor calibration rejected code 13, so the model's balance at ff_cold is at least 0.21 dB above the channel's. The model takes its flip ratio from the offset testbench, which drives the two ports from 50 ohm sources at fixed ratios, and its port term from the S-parameters. The cause of the difference has not been traced.
 
 Controller
 ----------
 
-CONTROLLER_TABLE
+kavga_ctrl is a synchronous binary search on sg13g2_stdcell. Its reset and cal_en each pass through two flops, both cleared by rst_n, which fill during the reset release, so the first search starts on the third rising edge after rst_n rises. code_in is taken without a synchroniser, because it is quasi-static and reaches the attenuator only while cal_en is 0. A bit caught a cycle late shows as a momentary gain setting for one cycle.
+
+The controller goes through the stock OpenROAD flow scripts on ihp-sg13g2 (``flow/run.sh``) at 100 MHz, repaired at the slow and fast library corners together and timed after routing with one library corner loaded at a time, with a 5 % derate (late 1.05, early 0.95) and the parasitics extracted by the flow. The constraints in ``flow/constraint.sdc`` are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Port
+     - Constraint
+   * - clk
+     - 10 ns period
+   * - cmp_out
+     - valid 1 ns after the falling edge, sampled on the next rising edge
+   * - rst_n, cal_en, code_in
+     - asynchronous, no hold check, delay bounded to one period
+   * - code, tone_en, cal_done
+     - out within 1.5 ns of the rising edge, 20 fF load
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Result (the CI run of commit 71a79df)
+     - Value
+     - Limit
+   * - Self-checking testbench failures (``tests/logic/kavga_ctrl_tb.sv``, 2156 checks)
+     - 0
+     - 0
+   * - Unknown output bits after reset (``tests/logic/kavga_reset_tb.sv``)
+     - 0
+     - 0
+   * - Routing violations
+     - 0
+     - 0
+   * - Worst setup slack, slow library corner
+     - 0.628 ns
+     - at least 0
+   * - Worst hold slack, slow library corner
+     - 0.292 ns
+     - at least 0
+   * - Worst setup slack, fast library corner
+     - 1.137 ns
+     - at least 0
+   * - Worst hold slack, fast library corner
+     - 0.123 ns
+     - at least 0
+   * - Cells after synthesis
+     - 74 (19 flip-flops), 1464 um2
+     - 
+   * - Die
+     - 141 by 145 um
+     - 
+
+The testbench runs every settled code from 0 to 31 by shifting the model's gain, and checks the search sequence against the comparator's decisions, cal_done and the fall of tone_en on the edge of the last write, the 13-edge bound, cal_en falling and rising mid-search, reset asserted mid-search, and code_in passing through with cal_en at 0. The reset test drives X on cal_en, code_in and cmp_out during reset and counts unknown output bits at every clock edge after release. The planted slip ``tests/faults/ctrl_decision_inverted.patch`` breaks the testbench (219 failures when applied by hand).
 
 Model
 -----
@@ -134,24 +481,171 @@ Model
 
 The ``model`` testbench makes the parameters at each corner from three simulations of the same netlist (vga_core extracted): the ``sparam`` deck's .ac at all 32 codes from 28 to 32 GHz, a sweep of both detector chains from -44 to -2 dBm at the ports in 6 dB steps (``model/chain_sweep.sp``), and the ``offset`` deck without mismatch. It fits G31 and D_k to the 32 codes at each frequency by least squares, writes the parameter file, runs the model in Icarus with the controller, and prints the model's top-code gain and its difference from the transistors at 30 GHz.
 
-MODEL_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner (the CI run of commit 71a79df)
+     - Model top-code gain
+     - Model less transistors
+     - Largest fit residual over the codes
+     - Transistors, top code at 30 GHz
+   * - tt
+     - 9.058 dB
+     - -0.043 dB
+     - 0.046 dB
+     - 9.101 dB
+   * - ss_cold
+     - 7.552 dB
+     - -0.048 dB
+     - 0.056 dB
+     - 7.600 dB
+   * - ss_hot
+     - 5.654 dB
+     - -0.030 dB
+     - 0.036 dB
+     - 5.684 dB
+   * - ff_cold
+     - 11.966 dB
+     - -0.051 dB
+     - 0.053 dB
+     - 12.017 dB
+   * - ff_hot
+     - 10.390 dB
+     - -0.035 dB
+     - 0.035 dB
+     - 10.425 dB
+
+The difference at the top code is the part of the 32 codes that the sum of five independent bit drops cannot follow. The model's own top-code gain has a project row of at least 5 dB, and the planted slip ``tests/faults/bias_mirror_dropped_zero.patch`` (the amplifier's reference mirror drawn with 20 units instead of 200) takes it to -7.57 dB at ss_hot (``signoff sim ... model --corner ss_hot`` on a patched copy).
 
 Model records
 -------------
 
-RECORDS_TEXT
+``make records`` runs the ``model`` testbench at one corner and then ``model/records.sv`` with the parameters it wrote. The records below come from the model alone, with the parameters of a ``make records`` run at tt on commit 9cd7241, whose circuits, model and controller are those of commit 71a79df.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Record
+     - Result (model, tt)
+   * - Calibration at the corner's own gain
+     - code 18, -0.25 dB, cal_done 13 edges after reset release (plotted below)
+   * - Gain table: the channel gain shifted in 0.05 dB steps over 16 dB, so that the search settles at every code
+     - 301 of the 321 shifts settle below code 31. Their errors run from -0.72 to +0.12 dB, and 25 of them lie beyond 0.5 dB, all below. The other 20 settle at code 31, including those that put the target above the top-code gain.
+   * - Tone level from -30 to -10 dBm
+     - within 0.5 dB from -25 to -17 dBm (+0.22 dB at -25 to -21 dBm, -0.25 dB at -20 to -17 dBm), +0.79 dB at -26 and -16 dBm, and the search ends at code 31 from -14 dBm up
+   * - Settled gain from 28 to 32 GHz
+     - code 18 gives 2.33 dB at 28 GHz, 2.77 dB at 30.5 GHz and 2.66 dB at 32 GHz
+
+The gain-table record is wider than the calibration rows, which hold the channel at its own gain at each corner. The loop sees the gain less the port term, and at tt the model's steps of that ratio run from 0.40 to 0.79 dB, where the gain steps run from 0.42 to 0.63 dB. The largest is at the 7 to 8 carry, where the port term falls by 0.20 dB as the gain rises, so a target that falls there is met up to 0.72 dB low. The balance itself lies between 3.13 and 3.21 dB of gain over codes 16 to 22. The level record shows that the loop needs the tone within a few dB of -20 dBm, because at -20 dBm both chains already work on the steep part of their transfer above square law (see the detector plot), and a level that moves one chain into saturation before the other moves the balance.
 
 Specification
 -------------
 
-SPEC_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 30 18
+
+   * - Row of the specification
+     - Status
+     - Figure (the CI run of commit 71a79df)
+     - View
+   * - Gain at 30 GHz after start-up calibration, within 0.5 dB of 3 dB at every corner, nominal devices
+     - met
+     - -0.40 to +0.04 dB (ff_cold, ss_hot)
+     - transistors, extracted core
+   * - Supply 1.14 to 1.26 V, -40 to 95 C
+     - met
+     - every row holds at the five corners and seven crossings
+     - as each row
+   * - Top-code gain, 28 to 32 GHz, at least 5 dB
+     - met
+     - 5.37 dB (ss_hot)
+     - extracted core
+   * - Lowest-code gain at 30 GHz, at most 1 dB
+     - met
+     - -3.25 dB (ff_hot)
+     - extracted core
+   * - Insertion-phase spread across codes at 30 GHz, at most 6 degrees
+     - met
+     - 4.12 degrees (ff_hot)
+     - extracted core
+   * - Input return loss at every code, 28 to 32 GHz, at most -7 dB
+     - met
+     - -7.27 dB (ss_hot)
+     - extracted core
+   * - Loop offset, 3 sigma of a fixed-seed mismatch run at tt, at most 1.0 dB untrimmed
+     - met
+     - 0.71 dB (mean and 3 sigma, 30 samples)
+     - schematic
+   * - Supply power at tt, at most 18 mW
+     - met
+     - 17.22 mW
+     - transistors, extracted core
+   * - Model against transistors, top-code gain at 30 GHz, within 0.5 dB
+     - met
+     - -0.051 dB (ff_cold)
+     - model against extracted core
+   * - Settled code within 16 cycles of a 100 MHz clock
+     - met
+     - 13 cycles at every corner
+     - transistors with the RTL
+   * - Detector filters settle within two cycles (20 ns)
+     - met
+     - 17.4 ns (ff_cold)
+     - schematic
+   * - Stability of each feedback amplifier, start-up of each self-biased block
+     - met
+     - Rollett mu at least 1.085 (Sdd) and 1.092 (Scc); start-up within 2.19 us; bias loop overshoot 0 %
+     - extracted core
+   * - Controller: self-checking testbench, reset test in Icarus, stock OpenROAD flow with no violation and no negative slack at 5 % derate
+     - met
+     - 0 failures, 0 unknowns, 0 violations, worst slack 0.123 ns (hold, fast)
+     - RTL, routed controller
+   * - Input 1 dB compression at the lowest code, at least -10 dBm (stretch)
+     - not measured
+     - no 1 dB point up to -6 dBm, where the sweep stops at the switches' rating; the gain moved by 0.08 dB at most there
+     - extracted core
+   * - Noise figure at the top code from .noise, at most 8 dB (stretch)
+     - missed
+     - 9.36 dB at ff_cold, 11.05 dB at tt, 13.05 dB at ss_hot
+     - extracted core
+
+A gain table aware of the delay setting and a four-channel combiner are not part of this IP.
 
 Plots
 -----
 
-PLOTS
+The plots are made by ``make plots`` (``doc/plots.py``) from the results of the CI run of commit 71a79df and from ``make records`` at tt on commit 9cd7241. Each plot's title names its view and its run.
+
+.. image:: gain_phase_codes.png
+
+.. image:: sparam_tt.png
+
+.. image:: detector_tt.png
+
+.. image:: calibration_trace.png
+
+.. image:: model_records.png
+
+.. image:: offset_histogram.png
+
+.. image:: vga_core_layout.png
+
+The layout of vga_core, 168 by 77 um, with the p half mirrored about the centre line and the RF path running from the input pins on the left to the output pins on the right.
 
 Open items
 ----------
 
-OPEN_ITEMS
+The stretch rows are printed and gate nothing. The noise figure misses its 8 dB, and no 1 dB compression point lies within the level sweep, which stops at -6 dBm at the switches' rating. Both stand in ``signoff/pending``.
+
+These budgets of the plan are missed while the rows that they feed are met (``doc/failures.rst`` gives the figures and causes):
+
+- the amplifier alone gives 12.2 dB at ss_cold against a 14.5 dB budget and an input reflection of -3 to -4 dB against -20 dB, because its input network is tuned to the attenuator on the extracted core,
+- the steps within 2 dB of balance span 0.28 to 0.88 dB against 0.5 +- 0.06 dB,
+- the port term at the settled code moves by 0.69 dB over the corners and crossings against 0.05 dB,
+- the channel takes 17.2 mW at tt against the planned 16.5 mW,
+- the reflection of each section is measured by no testbench.
+
+The controller has no LVS, because the flow's LVS step fails as installed. The model has no noise, no compression of the signal path, and no settling of the detectors, and it holds each detector chain at its last tabulated level beyond the top of the chain sweep. The coils are lumped models with a Q of 15 and no self-resonance, the controller meets the analog blocks through ideal XSPICE bridges in the calibration testbench, and the blocks outside vga_core carry ideal capacitors as wire estimates.

@@ -151,3 +151,7 @@ Power at tt
 
 Reflection of each section
    The plan asks that each section's reflection move by at most 0.01 in its real part between states. It is not measured by any testbench, and the 0.5 and 1 dB sections are shunt arms, which do not hold their input in both states.
+
+Noise figure (stretch)
+   The top-code noise figure is 11.1 dB at tt and 13.1 dB at ss_hot on the extracted core (``noise``) against the 8 dB stretch row. ``benches/noise.sp``, run by hand at tt on the extracted core with the integrated contribution of each device printed from its second noise plot, gives the output noise as 28.5 % from the npn13G2 pair, 27.6 % from the two rppd base stoppers (18 by 0.5 um) that keep the pair stable, 12.3 % from the loss of the base coils, 8.1 % from the source and about 23 % from the attenuator's switches and resistors. Reaching 8 dB needs the source's share at 16 %, so the stoppers and the pair's own noise would both have to halve. No design change has been tried for this row.
+

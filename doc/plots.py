@@ -73,8 +73,8 @@ def detector(parameters, out, run):
         power = [values[f"chain_{side}_dbm"][index] for index in sorted(values[f"chain_{side}_dbm"])]
         volts = [values[f"chain_{side}_v"][index] for index in sorted(values[f"chain_{side}_v"])]
         rest = values[f"rest_{side}_v"][0]
-        axis.semilogy(power, np.array(volts) - rest, marker="o", label=label)
-    axis.set(xlabel="power at the chain input, across 100 ohm (dBm)", ylabel="detector output above rest (V)")
+        axis.semilogy(power, np.abs(np.array(volts) - rest), marker="o", label=label)
+    axis.set(xlabel="power at the chain input, across 100 ohm (dBm)", ylabel="detector swing from rest (V)")
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7)
     axis.set_title(f"Detector chains at 30 GHz, tt, schematic ({run})", fontsize=9)
@@ -97,26 +97,29 @@ def read_records(path):
 def calibration(rows, out, run):
     trace = rows["trace"]
     time = [row[0] / 1e3 for row in trace]
-    figure, axis = plt.subplots(figsize=SIZE)
-    axis.step(time, [row[1] for row in trace], where="post", color="C0")
-    axis.set(xlabel="time (ns)", ylabel="code")
-    other = axis.twinx()
-    other.step(time, [row[2] for row in trace], where="post", color="C1")
-    other.axhline(3.0, color="C1", linestyle=":")
-    other.set_ylabel("gain at 30 GHz (dB)", color="C1")
-    axis.set_title(f"Calibration trace, model with tt parameters ({run})", fontsize=9)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.0, 4.2), sharex=True)
+    upper.step(time, [row[1] for row in trace], where="post")
+    upper.set(ylabel="code", ylim=(-1, 32))
+    lower.step(time, [row[2] for row in trace], where="post", color="C1")
+    lower.axhline(3.0, color="0.5", linestyle=":")
+    lower.set(xlabel="time (ns)", ylabel="gain at 30 GHz (dB)")
+    for axis in (upper, lower):
+        axis.grid(alpha=0.3)
+    upper.set_title(f"Calibration trace, model with tt parameters ({run})", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "calibration_trace.png", dpi=110)
 
 
 def records(rows, out, run):
     figure, (first, second, third) = plt.subplots(1, 3, figsize=(9.0, 3.0))
-    first.plot([row[0] for row in rows["table"]], [row[3] for row in rows["table"]], marker=".")
-    first.set(xlabel="code where the target falls", ylabel="gain error (dB)", ylim=(-0.6, 0.6))
+    first.plot([row[1] for row in rows["table"]], [row[2] for row in rows["table"]], ".", markersize=3)
+    first.set(xlabel="settled code, gain shifted", ylabel="gain error (dB)", ylim=(-1.0, 0.6))
     second.plot([row[0] for row in rows["level"]], [row[2] for row in rows["level"]], marker=".")
-    second.set(xlabel="tone (dBm)", ylabel="gain error (dB)", ylim=(-0.6, 0.6))
+    second.set(xlabel="tone (dBm)", ylabel="gain error (dB)")
     third.plot([row[0] for row in rows["band"]], [row[2] for row in rows["band"]], marker=".")
     third.set(xlabel="frequency (GHz)", ylabel="settled gain (dB)")
+    for axis in (first, second):
+        axis.axhspan(-0.5, 0.5, color="0.92")
     for axis in (first, second, third):
         axis.grid(alpha=0.3)
     figure.suptitle(f"Model records with tt parameters ({run})", fontsize=9)

@@ -1,6 +1,4 @@
 import math
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
@@ -140,7 +138,6 @@ def write_parameters(path, top=9.0):
     model_params.write(path, frequency, fits, chains, 3.25, -20.0)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="the model runs in Icarus")
 def test_model_reads_its_parameters(tmp_path):
     path = tmp_path / "kavga_params.txt"
     write_parameters(path)
@@ -149,7 +146,6 @@ def test_model_reads_its_parameters(tmp_path):
     assert found["settle_cycles"] == 13
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="the model runs in Icarus")
 @pytest.mark.parametrize("damage", ["drop", "gain_fit_db 1 x 2.0", "gain_fit_db 1 2 abc", "gain_fit 1 2 2.0"])
 def test_model_refuses_a_broken_parameter_file(tmp_path, damage):
     path = tmp_path / "kavga_params.txt"

@@ -15,55 +15,18 @@ rf_in(p/n) ---+--[ att5: 8 | 4 | 2 dB pi, 1 | 0.5 dB arms ]--[ C | L  amp_pair  
 
 ## Results
 
-The table is the one that `signoff run signoff/kavga.toml` wrote in the CI run of commit 06d63ce, made from a clean clone on 2026-12-20 (`build/signoff/kavga/spec/table.md`). The RF rows (gain, phase, match, stability) and every other testbench see vga_core as extracted from its layout, with capacitance only, and the blocks outside the core as schematics. signoff's status column says "on the schematic" for every row, although the run logs show the extracted net names of vga_core in these runs.
+The datasheet, `doc/datasheet.rst`, holds the results of the CI run of commit 71a79df, made from a clean clone on 2026-12-20, with the view of each figure (model, schematic or extracted core), the model's agreement and records, the controller's testbench and flow, and the plots. In that run every row of `signoff/kavga.toml` passed except the two stretch rows, which gate nothing: the noise figure misses 8 dB (9.4 to 13.1 dB) and no 1 dB compression point lies below -6 dBm, where the level sweep stops. Its three verdicts were SIGNOFF PASS crossings, SIGNOFF PASS kavga and SIGNOFF PASS vga_core.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Top-code gain \|Sdd21\|, 28 to 32 GHz, extracted core | at least 5 | 5.3727 | dB | ss_hot | 5.3727 | 11.143 | met on the schematic |
-| Lowest-code gain \|Sdd21\| at 30 GHz, extracted core | at most 1 | -3.2479 | dB | ff_hot | -8.1975 | -3.2479 | met on the schematic |
-| Peak-to-peak insertion phase of Sdd21 across the 32 codes at 30 GHz, extracted core | at most 6 | 4.1235 | deg | ff_hot | 3.0168 | 4.1235 | met on the schematic |
-| Input return loss \|Sdd11\| at every code, 28 to 32 GHz, extracted core | at most -7 | -7.2687 | dB | ss_hot | -8.1336 | -7.2687 | met on the schematic |
-| Rollett mu of the differential mode (Sdd), 0.5 to 110 GHz, every code | at least 1 | 1.0849 |  | ss_hot | 1.0849 | 1.1052 | met on the schematic |
-| Rollett mu of the common mode (Scc), 0.5 to 110 GHz, every code | at least 1 | 1.0923 |  | ss_hot | 1.0923 | 1.1094 | met on the schematic |
-| Gain error after calibration at 30 GHz, whole channel, typical corner | at least -0.5, at most 0.5 | -0.25076 | dB | tt | -0.25076 | -0.25076 | met on the schematic |
-| Gain error after calibration at 30 GHz, whole channel as transistors, nominal devices | at least -0.5, at most 0.5 | -0.39813 | dB | ff_cold | -0.39813 | 0.041511 | met on the schematic |
-| Clock cycles from reset release to a settled code, 100 MHz clock | at most 16 | 13 | cycles | tt | 13 | 13 | met on the schematic |
-| Supply power at typical, transistors | at most 18 | 17.22 | mW | tt | 17.22 | 17.22 | met on the schematic |
-| Detector filter settling after an 8 dB step of input power, to 2% of the step | at most 20 | 17.474 | ns | ff_cold | 5.1143 | 17.474 | met on the schematic |
-| Loop offset from detectors to comparator, referred to channel gain, mean and 3 sigma, untrimmed | at least -1, at most 1 | 0.71227 | dB | tt, 3sigma of 30 samples | -0.62551 | 0.71227 | met on the schematic |
-| Bias start-up, supply ramps of 10 ns and 100 us, to 5% of the final bias current | at most 5 | 2.1917 | us | ss_hot | 0 | 2.1917 | met on the schematic |
-| Real-number model against transistors, top-code gain at 30 GHz | at least -0.5, at most 0.5 |  | dB |  |  |  | not measured |
-| Failures of the self-checking controller bench | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack, slow library corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow library corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup slack, fast library corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, fast library corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Input 1 dB compression at the lowest code, 30 GHz | at least -10 | -6 | dBm | tt | -6 | -6 | met on the schematic (stretch) |
-| Noise figure at the top code, 30 GHz, from .noise | at most 8 | 13.051 | dB | ss_hot | 9.3633 | 13.051 | missed on the schematic (stretch) |
-| Gain error at the code where the search settles, predicted from .ac of the detector drives at 30 GHz | at least -0.5, at most 0.5 | -0.39234 | dB | ff_cold | -0.39234 | 0.052313 | met on the schematic |
-| Transient gain at 30 GHz against .ac, top code, -40 dBm, the rf transients' integration setting | at least -0.05, at most 0.05 | 0.0030681 | dB | ff_cold | -0.0014848 | 0.0030681 | met on the schematic |
-| Transient gain at 30 GHz against .ac, code 21, -40 dBm, the rf transients' integration setting | at least -0.05, at most 0.05 | -0.0020904 | dB | ss_hot | -0.0020904 | 0.0009613 | met on the schematic |
-| Amplifier reference current against its T/R law, computed in the same run | at least -5, at most 5 | 2.4026 | % | ff_hot | -2.261 | 2.4026 | met on the schematic |
-| Current of one sensing mirror unit on vbp against the same T/R law | at least -5, at most 5 | 3.0275 | % | ff_cold | -1.4572 | 3.0275 | met on the schematic |
-| Overshoot of the bias core's step response, released 30 mV off its operating point | at most 10 | 0 | % | tt | 0 | 0 | met on the schematic |
+| Figure | Worst over the corners | Limit |
+|---|---|---|
+| Top-code gain, 28 to 32 GHz, extracted core | 5.37 dB (ss_hot) | at least 5 dB |
+| Gain error after calibration, whole channel as transistors | -0.40 dB (ff_cold) | within 0.5 dB |
+| Loop offset, 3 sigma of 30 samples at tt | 0.71 dB | at most 1.0 dB |
+| Supply power at tt | 17.22 mW | at most 18 mW |
+| Model against transistors, top-code gain at 30 GHz | -0.051 dB (ff_cold) | within 0.5 dB |
+| Controller slack, slow and fast library corners, 5 % derate | 0.123 ns (hold, fast) | at least 0 |
 
-The calibration of the same run, at 30 GHz with a -20 dBm tone:
-
-| Corner | Settled code | Gain error | Supply power |
-|---|---|---|---|
-| tt | 18 | -0.25 dB | 17.22 mW |
-| ss_cold | 22 | -0.03 dB | 11.10 mW |
-| ss_hot | 25 | +0.04 dB | 16.37 mW |
-| ff_cold | 12 | -0.40 dB | 17.36 mW |
-| ff_hot | 14 | -0.19 dB | 25.42 mW |
-
-The specification sets the power at tt alone.
-
-Since that run the compression testbench prints p1db_dbm only where the gain falls by 1 dB. Up to -6 dBm, where the sweep stops at the switches' rating, the lowest-code gain moves by 0.02 dB at tt, so the p1db row reads not measured, and the -6 dBm in the table is the end of the sweep, not a measured p1db. The detector testbench now drives the output port at the trimmed pad's nominal ratio (2.72 dB) instead of the earlier 3.53 dB.
-
-The calibration settles 13 clock cycles after reset release at every corner. Figures of the rows at the crossings are in `build/signoff/crossings/spec/table.md` of the same run, and the core's own row (core_gain) in `build/signoff/vga_core/spec/table.md`.
+The figures of the rows at the crossings are in `build/signoff/crossings/spec/table.md` of a run, and the core's own row (core_gain) in `build/signoff/vga_core/spec/table.md`.
 
 ## Corners and crossings
 
@@ -111,7 +74,7 @@ vga_core holds the attenuator and the amplifier pair, 168 by 77 um, with the p h
 | `make records` | the model bench at one corner (`CORNER=tt`), then the model's long records with those parameters | about 10 minutes |
 | `make plots` | the datasheet's plots from a whole run's results and the records (see `doc/datasheet.rst`) | seconds |
 
-`.ci/run` installs what it needs and calls `make test`. From a clean clone on this 8-core machine it took 39.5 minutes of wall time and 291 CPU-minutes in the run above. Each calibration corner takes about 30 minutes of one core, and the 30 offset samples about 2 minutes each. Only the last line of each `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+`.ci/run` installs what it needs and calls `make test`. From a clean clone on this 8-core machine it took 59.6 minutes of wall time and 326 CPU-minutes in the CI run of commit 71a79df. The planted faults took the last 22 minutes of it, because the bias slip reruns the model bench at every corner and signoff ran those corners two at a time. Each calibration corner takes about 30 minutes of one core, and the 30 offset samples about 2 minutes each. Only the last line of each `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Tools
 
