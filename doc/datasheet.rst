@@ -609,7 +609,7 @@ Specification
      - extracted core
    * - Noise figure at the top code from .noise, at most 8 dB (stretch)
      - missed
-     - 9.36 dB at ff_cold, 11.05 dB at tt, 13.05 dB at ss_hot
+     - 9.36 dB at ff_cold, 11.05 dB at tt, 13.05 dB at ss_hot; three attempts at tt missed 8 dB (``doc/failures.rst``)
      - extracted core
 
 A gain table aware of the delay setting and a four-channel combiner are not part of this IP.

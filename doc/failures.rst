@@ -153,5 +153,11 @@ Reflection of each section
    The plan asks that each section's reflection move by at most 0.01 in its real part between states. It is not measured by any testbench, and the 0.5 and 1 dB sections are shunt arms, which do not hold their input in both states.
 
 Noise figure (stretch)
-   The top-code noise figure is 11.1 dB at tt and 13.1 dB at ss_hot on the extracted core (``noise``) against the 8 dB stretch row. ``benches/noise.sp``, run by hand at tt on the extracted core with the integrated contribution of each device printed from its second noise plot, gives the output noise as 28.5 % from the npn13G2 pair, 27.6 % from the two rppd base stoppers (18 by 0.5 um) that keep the pair stable, 12.3 % from the loss of the base coils, 8.1 % from the source and about 23 % from the attenuator's switches and resistors. Reaching 8 dB needs the source's share at 16 %, so the stoppers and the pair's own noise would both have to halve. No design change has been tried for this row.
+   The top-code noise figure is 11.1 dB at tt and 13.1 dB at ss_hot on the extracted core (``noise``) against the 8 dB stretch row. ``benches/noise.sp``, run by hand at tt on the extracted core with the integrated contribution of each device printed from its second noise plot, gives the output noise as 28.5 % from the npn13G2 pair, 27.6 % from the two rppd base stoppers (18 by 0.5 um) that keep the pair stable, 12.3 % from the loss of the base coils, 8.1 % from the source and about 23 % from the attenuator's switches and resistors. Reaching 8 dB needs the source's share at 16 %, so the stoppers and the pair's own noise would both have to halve. Three changes were tried at tt on the netlist of the extracted core, with the stoppers' widths or the mirror edited in that netlist and not drawn, through ``noise`` and ``sparam``:
+
+   - stoppers of half the resistance (36 um wide): 10.27 dB, with the input match at -7.00 dB and the phase spread at 3.9 degrees,
+   - stoppers of a tenth (180 um wide): 9.13 dB, with the input match at -5.53 dB and the phase spread at 7.7 degrees, both outside their rows,
+   - the amplifier's reference mirror at 300 units instead of 200: 10.99 dB, with 1.1 dB more gain and more supply current.
+
+   None reaches 8 dB, and the two that come closest break the input match and the phase spread, so the design keeps its stoppers. The row stays open.
 
