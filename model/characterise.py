@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 REF_DBM = -20.0
 F_CENTRE = 30e9
 SPICE_FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|"
-                           r"measure.*failed|unable to open")
+                           r"\bmeas\w*\b.*\bfailed|unable to open")
 
 
 class BenchError(RuntimeError):

@@ -155,3 +155,13 @@ def test_model_refuses_a_broken_parameter_file(tmp_path, damage):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(characterise.BenchError):
         characterise.run_model(tmp_path, path)
+
+
+@pytest.mark.parametrize("line", ["meas tran port_in_pp failed!", "Error: measure  port_in_pp  (pp) : out of interval",
+                                  "doAnalyses: TRAN:  Timestep too small"])
+def test_a_failed_measure_or_run_is_caught(line):
+    assert characterise.SPICE_FAILURE.search(f"rest 0.9 0.9\n{line}\nlevel 0 1 1 1 1 1 1\n")
+
+
+def test_a_clean_log_passes():
+    assert not characterise.SPICE_FAILURE.search("port_in_pp = 5.5e-03 from= 2.0e-08 to= 2.1e-08\nlevel 0 1 1 1 1 1 1\n")

@@ -5,7 +5,6 @@ module kavga_ctrl_tb;
     localparam real PERIOD_NS = 10.0;
     localparam real TONE_EMF_V = 44.72e-3;
     localparam real TONE_HZ = 30e9;
-    localparam real BALANCE_DB = 3.25;
     localparam int  DONE_EDGE = 13;
     localparam int  DONE_LIMIT = 16;
     localparam real TIMEOUT_NS = 200e3;
@@ -97,12 +96,16 @@ module kavga_ctrl_tb;
     always @(negedge clk) #1 decision = cmp_out;
 
     // model gain at 30 GHz without shift
-    real gain_table[32];
+    real gain_table[32], balance_table[32];
 
+    // the gain at which cmp_out flips, from the model's own flip ratio and port term
     task automatic read_gains();
         gain_shift_db = 0.0;
         #1;
-        for (int c = 0; c < 32; c++) gain_table[c] = channel.gain_db(c, TONE_HZ);
+        for (int c = 0; c < 32; c++) begin
+            gain_table[c] = channel.gain_db(c, TONE_HZ);
+            balance_table[c] = channel.flip_db + channel.term_db(c, TONE_HZ);
+        end
     endtask
 
     // balance half a step above the target code's gain
@@ -110,14 +113,14 @@ module kavga_ctrl_tb;
         real step_db;
 
         step_db = target < 31 ? gain_table[target + 1] - gain_table[target] : gain_table[31] - gain_table[30];
-        return BALANCE_DB - gain_table[target] - step_db / 2.0;
+        return balance_table[target] - gain_table[target] - step_db / 2.0;
     endfunction
 
     // the highest code whose gain is not above balance
     function automatic int predicted_code(input real shift_db);
         predicted_code = 0;
         for (int c = 0; c < 32; c++)
-            if (gain_table[c] + shift_db <= BALANCE_DB) predicted_code = c;
+            if (gain_table[c] + shift_db <= balance_table[c]) predicted_code = c;
     endfunction
 
     // search, checked on each rising edge
