@@ -8,7 +8,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all build netlist rtl flow test unit signoff blocks powerup picture records plots clean
+.PHONY: all build netlist rtl flow test unit signoff blocks powerup picture records plots sweep clean
 
 all: build
 	signoff sim signoff/kavga.toml calibration --corner tt | grep -E 'settled_code|gain_error_db|row cal_error'
@@ -108,6 +108,16 @@ powerup: build
 	  signoff sim benches/powerup.toml powerup --corner $$corner --out build/signoff/powerup_$$corner || exit 1; \
 	  signoff sim signoff/kavga.toml calibration --corner $$corner --out build/signoff/calibration_$$corner || exit 1; \
 	done
+
+# balance and sparam at every combination of the kit's corners, the table and its worst corners
+JOBS ?= $(shell nproc)
+SWEEP := build/sweep
+
+sweep: build
+	rm -rf $(SWEEP)/run
+	python3 -m meas.sweep config $(SWEEP)/sweep.toml
+	signoff sim $(SWEEP)/sweep.toml balance sparam -j $(JOBS) --out $(SWEEP)/run > $(SWEEP)/sim.log
+	python3 -m meas.sweep table $(SWEEP)/run | tee $(SWEEP)/table.md
 
 clean:
 	rm -rf build

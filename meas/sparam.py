@@ -21,6 +21,7 @@ F_CENTRE = 30e9
 BAND = (28e9, 32e9)
 MU_BAND = (0.5e9, 110e9)
 MATCH_CODES = range(12, 30)
+STEP_DB = 0.5
 
 # single-ended (p1, p2, n1, n2) to (d1, d2, c1, c2)
 MIXED = np.array([[1, 0, -1, 0],
@@ -70,7 +71,7 @@ def figures(band, wide):
     for name, table in (("band", band), ("wide", wide)):
         if missing := sorted(set(range(CODES)) - set(table)):
             raise DataError(f"{name} sweep lacks codes {missing}")
-    gain, phase, s11_worst, return_term = {}, {}, -math.inf, {}
+    gain, phase, s11_worst, s22_worst, return_term = {}, {}, -math.inf, -math.inf, {}
     mu_min = mu_cm_min = math.inf
     top_band = None
     for code in range(CODES):
@@ -82,6 +83,7 @@ def figures(band, wide):
         phase[code] = centre[1, 0]
         return_term[code] = float(db(1 + centre[0, 0]))
         s11_worst = max(s11_worst, float(np.max(db(sdd[mask, 0, 0]))))
+        s22_worst = max(s22_worst, float(np.max(db(sdd[mask, 1, 1]))))
         if code == TOP:
             top_band = float(np.min(db(sdd[mask, 1, 0])))
         frequency, single = wide[code]
@@ -93,6 +95,10 @@ def figures(band, wide):
     relative = [math.degrees(np.angle(phase[code] / phase[TOP])) for code in range(CODES)]
     steps = [gain[code + 1] - gain[code] for code in range(CODES - 1)]
     terms = [return_term[code] for code in MATCH_CODES]
+
+    # errors across codes against 0.5 dB a code and a flat phase, each about its own mean
+    gain_errors = np.array([gain[code] - STEP_DB * code for code in range(CODES)])
+    phase_errors = np.array(relative)
     return {
         "top_gain_db": top_band,
         "low_gain_db": gain[LOW],
@@ -103,6 +109,10 @@ def figures(band, wide):
         "step_min_db": min(steps),
         "step_max_db": max(steps),
         "match_term_db": max(terms) - min(terms),
+        "range_db": gain[TOP] - gain[LOW],
+        "rms_gain_error_db": float(np.std(gain_errors)),
+        "rms_phase_error_deg": float(np.std(phase_errors)),
+        "s22_max_db": s22_worst,
     }
 
 

@@ -122,3 +122,87 @@ def test_main_with_empty_folder_fails(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         balance.main()
     assert stop.value.code != 0
+
+
+def test_balance_offset_and_residue_from_the_crossing():
+    # loop = gain - 3.25 dB, so it crosses 70 % of the way from code 20 (2.9 dB) to 21
+    found = balance.figures(channel([-7.1 + 0.5 * code for code in range(32)]))
+    assert found["balance_offset_db"] == pytest.approx(0.25)
+    assert found["port_less_tracking_db"] == pytest.approx(0.25 - 0.30)
+    assert found["residue_min_db"] == pytest.approx(0.30 - 0.5)
+
+
+def test_residue_follows_the_step_at_the_crossing_only():
+    gains = [-7.1 + 0.5 * code for code in range(32)]
+    for code in range(21, 32):
+        gains[code] += 0.3
+    gains[25] -= 0.4
+    found = balance.figures(channel(gains))
+    assert found["settled_code"] == 20
+    assert found["residue_min_db"] == pytest.approx(0.30 - 0.8)
+
+
+@pytest.mark.parametrize("high, low", [(6, 10), (10, 6)])
+def test_offset_accuracy_in_either_order(high, low):
+    gains = [-7.1 + 0.5 * code for code in range(32)]
+    gains[20 - high] -= 0.2
+    gains[20 - low] += 0.15
+    found = balance.figures(channel(gains))
+    assert found["settled_code"] == 20
+    assert found["offset_codes"] == 12
+    assert found["offset_error_max_db"] == pytest.approx(0.2)
+    assert found["offset_error_min_db"] == pytest.approx(-0.15)
+
+
+def test_offsets_stop_at_code_zero():
+    found = balance.figures(channel([-3.1 + 0.5 * code for code in range(32)]))
+    assert found["settled_code"] == 12
+    assert found["offset_codes"] == 12
+    found = balance.figures(channel([-1.1 + 0.5 * code for code in range(32)]))
+    assert found["settled_code"] == 8
+    assert found["offset_codes"] == 8
+
+
+def test_steps_at_every_code():
+    gains = [-7.1 + 0.5 * code for code in range(32)]
+    gains[9] += 0.1
+    found = balance.figures(channel(gains))
+    assert found["step_8_db"] == pytest.approx(0.6)
+    assert found["step_9_db"] == pytest.approx(0.4)
+    assert found["loop_step_8_db"] == pytest.approx(0.6)
+    assert "step_31_db" not in found
+
+
+def write_parts(folder, code="20", values=(0.6, 0.5, 0.45)):
+    (folder / "part_code.txt").write_text(code + "\n")
+    for name, value in zip(balance.PARTS, values):
+        write(folder / f"part_{name}.txt", [complex(value)])
+
+
+def test_port_term_parts(tmp_path):
+    terms = [0.4] * 32
+    gains = [-7.1 + 0.5 * code + 0.4 for code in range(32)]
+    found = balance.figures(channel(gains, port_term_db=terms))
+    write_parts(tmp_path, values=(0.5, 0.5 * 10 ** (0.1 / 20), 0.5 * 10 ** (-0.2 / 20)))
+    parts = balance.part_figures(found, balance.load_parts(tmp_path))
+    assert parts["port_term_att_alone_db"] == pytest.approx(0.0)
+    assert parts["port_term_from_amplifier_db"] == pytest.approx(0.4)
+    assert parts["port_term_from_sheet_db"] == pytest.approx(0.3)
+    assert parts["port_term_from_switches_db"] == pytest.approx(0.3)
+
+
+def test_parts_at_another_code_fail(tmp_path):
+    found = balance.figures(channel([-7.1 + 0.5 * code for code in range(32)]))
+    write_parts(tmp_path, code="21")
+    with pytest.raises(balance.DataError, match="code 21"):
+        balance.part_figures(found, balance.load_parts(tmp_path))
+
+
+def test_missing_or_garbled_parts_fail(tmp_path):
+    write_parts(tmp_path, code="twenty")
+    with pytest.raises(balance.DataError, match="not a code"):
+        balance.load_parts(tmp_path)
+    write_parts(tmp_path)
+    (tmp_path / "part_sheet_held.txt").unlink()
+    with pytest.raises(balance.DataError, match="no such file"):
+        balance.load_parts(tmp_path)

@@ -16,19 +16,20 @@ def single_ended(sdd, scc):
     return sparam.MIXED.T @ mixed @ sparam.MIXED
 
 
-def attenuator(gain_db, phase_deg=0.0, s11=0.0, points=BAND):
+def attenuator(gain_db, phase_deg=0.0, s11=0.0, points=BAND, s22=0.0):
     through = 10 ** (gain_db / 20) * np.exp(1j * math.radians(phase_deg))
-    sdd = np.array([[s11, through], [through, 0.0]], complex)
+    sdd = np.array([[s11, through], [through, s22]], complex)
     scc = np.array([[0.2, 0.01], [0.01, 0.2]], complex)
     sdd = np.broadcast_to(sdd, (len(points), 2, 2)).copy()
     scc = np.broadcast_to(scc, (len(points), 2, 2)).copy()
     return points, single_ended(sdd, scc)
 
 
-def channel(gains, phases=None, s11=None):
+def channel(gains, phases=None, s11=None, s22=None):
     phases = phases or [0.0] * 32
     s11 = s11 or [0.0] * 32
-    band = {code: attenuator(gains[code], phases[code], s11[code]) for code in range(32)}
+    s22 = s22 or [0.0] * 32
+    band = {code: attenuator(gains[code], phases[code], s11[code], s22=s22[code]) for code in range(32)}
     wide = {code: attenuator(gains[code], phases[code], s11[code], WIDE) for code in range(32)}
     return band, wide
 
@@ -173,3 +174,27 @@ def test_main_without_folder_fails(monkeypatch):
     with pytest.raises(SystemExit) as stop:
         sparam.main()
     assert stop.value.code != 0
+
+
+def test_range_and_rms_errors_of_a_compressed_attenuator():
+    gains = [0.45 * code for code in range(32)]
+    found = sparam.figures(*channel(gains))
+    assert found["range_db"] == pytest.approx(0.45 * 31)
+    assert found["rms_gain_error_db"] == pytest.approx(0.05 * np.std(np.arange(32)))
+    assert found["rms_phase_error_deg"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_rms_errors_about_their_mean():
+    gains = [3.0 + 0.5 * code + (0.1 if code % 2 else -0.1) for code in range(32)]
+    phases = [10.0 + (2.0 if code % 2 else 0.0) for code in range(32)]
+    found = sparam.figures(*channel(gains, phases))
+    assert found["rms_gain_error_db"] == pytest.approx(0.1)
+    assert found["rms_phase_error_deg"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("first, second", [(4, 30), (30, 4)])
+def test_worst_output_match_in_either_order(first, second):
+    s22 = [0.05] * 32
+    s22[first], s22[second] = 0.1, 0.25
+    found = sparam.figures(*channel([0.5 * code for code in range(32)], s22=s22))
+    assert found["s22_max_db"] == pytest.approx(20 * math.log10(0.25))
