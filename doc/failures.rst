@@ -132,6 +132,21 @@ Phase across the band
 Icarus versions
    Icarus 12, which some hosts hold in /usr/bin, rejects ``break`` and ``continue`` in the model's parameter reader, and its string parameters cannot be passed down to an instance. The reader uses a guarded loop, and PARAMS is an untyped parameter.
 
+Whole corner space
+------------------
+
+Calibration and RF rows outside the locked corners
+   ``make sweep`` of the design of commit 8ded982 (``balance`` and ``sparam`` on the extracted core at all 160 combinations of MOS corner, rppd, cmim and npn13G2 corner, temperature and supply) put three locked rows outside their limits. The predicted calibration missed +-0.5 dB at 14 corners, from -0.88 dB (ss, 95 C, 1.26 V, wcs rppd, bcs cmim, wcs npn13G2, code 23) to +0.35 dB. The top-code gain fell to 4.83 and 4.94 dB at ss and sf MOS, 95 C, 1.14 V with wcs rppd, bcs cmim and a wcs npn13G2, and the phase spread reached 6.11 degrees at ss, 95 C, 1.14 V with bcs passives and a wcs npn13G2. The input match stayed within -8.24 to -7.27 dB and mu above 1.085. A fit of the port term at the settled codes against the corner factors gave +0.19 to +0.27 dB for wcs against bcs rppd, +0.15 to +0.22 dB for 95 C against -40 C and -0.15 to -0.18 dB for 1.26 V against 1.14 V, with 0.25 dB more at codes 16 and up than at code 12, while the chains' own ratio moved only 2.66 to 2.75 dB. The loop was therefore centred 0.2 dB low and followed none of these terms.
+
+Matched fine sections
+   Bridged-T or pi 0.5 and 1 dB sections that hold 100 ohm in both states would let the loop see every step, but the cuts tried did not pay for themselves (``block_att`` and ``block_att_cells``, schematic, with 10.5 fF of estimated wiring on every inner node, at the five corners, the seven crossings and 32 extremes of the whole corner space). The chain lost 7.04 dB at code 31 at tt and 7.77 dB at its worst corner against the 6.5 dB budget, and the channel with the landed amplifier fell to 4.45 dB of top-code gain at ss_hot (``sparam``, schematic). No pi section with a bypass switch matched better than about -13 dB at 30 GHz, because the switch's junction capacitance alone limits it near -15 dB. The range spread over 12.84 to 17.74 dB and the steps over 0.13 to 0.93 dB, set by the switches' on-resistance. Three attempts at the 8 dB step were recorded: a shunt switch widened to 22 um (still -0.35 to -0.47 dB for 29 % more on-resistance), a series switch in the attenuating arm to cancel the drift (7.67 to 8.26 dB, with 4 degrees of phase drift and 0.7 dB more top-code loss), and the landed widths retuned in the chain (6.62 to 8.98 dB). Three at the top-code loss: the landed sections made matched (7.63 dB at tt), the 2 dB section without its bypass (6.78 dB) and every resistor drawn from real units (7.04 dB). The landed shunt arms were kept, and the loop follows the port term through the pad and its state leg instead (see Loop tracking).
+
+Matched amplifier input
+   An amplifier input matched to -22 dB in 100 ohm at every corner was reached (replica-transistor neutralisation, resistive feedback and a 1 kohm base shunt, 3.7 ohm stoppers, ``block_amp``, schematic, all 160 corners: -22.04 dB worst), but the resistors that set the real part cost gain. The pair gave 10.74 dB at its worst corner against the 12.5 dB needed, and behind the landed attenuator the channel's top-code gain at ss_hot fell to 4.75 dB, where the landed amplifier gives 4.98 dB in the same schematic run. Five attempts were recorded: a base shunt with the cmim neutraliser (9.96 dB, -16.5 dB), a replica neutraliser with base and collector shunts (11.7 dB, but a common-mode mu of 0.76), same-side and cross-coupled feedback (11.1 to 11.4 dB, -21 dB), pairs of 12 and 8 units (11.38 dB with a common-mode mu of 0.98, and 10.65 dB), and the final design (10.74 dB). Relaxing the match to -18.6 dB would buy about 12.0 dB. The landed amplifier, matched only together with the arms in the channel, was kept.
+
+Coils and bias against the top-code gain floor
+   The two corners of the whole corner space below 5 dB of top-code gain (ss and sf MOS, 95 C, 1.14 V, wcs rppd, bcs cmim, wcs npn13G2) were tried with the parts outside the drawn core (``sparam`` at three of the worst corners). The base coils at 110 and 130 pH gave 4.28 and 4.80 dB against 4.83 dB at 120 pH, the collector coils at 185 and 215 pH 4.82 and 4.81 dB against 4.83 dB at 200 pH, and 5 % more amplifier current (a mirror of 210 units) 4.90 dB. The landed coils sit at the gain optimum, so the floor needs a change in the drawn core.
+
 Budgets still open
 ------------------
 

@@ -8,10 +8,12 @@ xlbn bn nb coil l=120p
 xlcp cp nc coil l=200p
 xlcn cn nc coil l=200p
 
-* the next stage leaves the common mode open, so both centre taps are fed through rppd
-* about 72 ohm at the base tap and 25 ohm at the collector tap, which drops 0.25 V at 9.9 mA
+* the next stage leaves the common mode open, so both centre taps are fed through rppd,
+* about 72 ohm at the base tap and 8 ohm at the collector tap
 xr1 nb bias vss rppd w=4u l=0.84u b=0 m=1
-xr2 nc vdd vss rppd w=40u l=3.58u b=0 m=1
+* the collector feed drops only 0.08 V at 9.9 mA, because at 1.14 V and 95 c the pair's gain
+* still rises with its collector voltage
+xr2 nc vdd vss rppd w=40u l=0.9u b=0 m=1
 
 * base tap damping
 * the cross-coupled caps add to cbc in common mode and leave that mode short of mu near 30 ghz
