@@ -144,8 +144,8 @@ Matched fine sections
 Matched amplifier input
    An amplifier input matched to -22 dB in 100 ohm at every corner was reached (replica-transistor neutralisation, resistive feedback and a 1 kohm base shunt, 3.7 ohm stoppers, ``block_amp``, schematic, all 160 corners: -22.04 dB worst), but the resistors that set the real part cost gain. The pair gave 10.74 dB at its worst corner against the 12.5 dB needed, and behind the landed attenuator the channel's top-code gain at ss_hot fell to 4.75 dB, where the landed amplifier gives 4.98 dB in the same schematic run. Five attempts were recorded: a base shunt with the cmim neutraliser (9.96 dB, -16.5 dB), a replica neutraliser with base and collector shunts (11.7 dB, but a common-mode mu of 0.76), same-side and cross-coupled feedback (11.1 to 11.4 dB, -21 dB), pairs of 12 and 8 units (11.38 dB with a common-mode mu of 0.98, and 10.65 dB), and the final design (10.74 dB). Relaxing the match to -18.6 dB would buy about 12.0 dB. The landed amplifier, matched only together with the arms in the channel, was kept.
 
-Coils and bias against the top-code gain floor
-   The two corners of the whole corner space below 5 dB of top-code gain (ss and sf MOS, 95 C, 1.14 V, wcs rppd, bcs cmim, wcs npn13G2) were tried with the parts outside the drawn core (``sparam`` at three of the worst corners). The base coils at 110 and 130 pH gave 4.28 and 4.80 dB against 4.83 dB at 120 pH, the collector coils at 185 and 215 pH 4.82 and 4.81 dB against 4.83 dB at 200 pH, and 5 % more amplifier current (a mirror of 210 units) 4.90 dB. The landed coils sit at the gain optimum, so the floor needs a change in the drawn core.
+Top-code gain floor
+   The two corners of the whole corner space below 5 dB of top-code gain (ss and sf MOS, 95 C, 1.14 V, wcs rppd, bcs cmim, wcs npn13G2) were tried with the parts outside the drawn core (``sparam`` at three of the worst corners). The base coils at 110 and 130 pH gave 4.28 and 4.80 dB against 4.83 dB at 120 pH, the collector coils at 185 and 215 pH 4.82 and 4.81 dB against 4.83 dB at 200 pH, and 5 % more amplifier current (a mirror of 210 units) 4.90 dB. The landed coils sit at the gain optimum. The floor was set by the pair's collector voltage instead: the 25 ohm rppd that feeds the collector centre tap dropped 0.25 V, and at 1.14 V and 95 C the gain still rose with the collector voltage. At 8 ohm the same corners gave 5.12 dB, the phase spread at its worst corner fell from 6.11 to 5.85 degrees, and the common-mode mu stayed at 1.086 or more (``sparam`` at six corners, ss_hot_low and ff_cold families).
 
 Budgets still open
 ------------------
