@@ -38,7 +38,8 @@ set_max_delay -ignore_clock_latency -from [get_ports {code_in[*]}] $clk_period
 set_false_path -hold -from [get_ports {code_in[*]}]
 
 # cmp_sa decides 15 ns after each write, and the switch gates and the detectors take most of
-# that, so the code must leave the block within 1.5 ns of the clock edge. tone_en and
-# cal_done are held to the same bound.
-set_output_delay -clock clk -max 8.5 [all_outputs]
-set_output_delay -clock clk -min 0.0 [all_outputs]
+# that, so the code must leave the block within 1.5 ns of the clock edge. tone_en, sense_en
+# and cal_done are held to the same bound, because sense_en starts the 35 ns in which the
+# sensing chain wakes before its first decision.
+set_output_delay -clock clk -max 8.5 [get_ports {code[*] tone_en sense_en cal_done}]
+set_output_delay -clock clk -min 0.0 [get_ports {code[*] tone_en sense_en cal_done}]

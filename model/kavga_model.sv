@@ -4,7 +4,8 @@
 // 50 ohm, so the port term |1 + Sdd11| of the code sets what the input detector sees.
 module kavga_model #(
     parameter        PARAMS         = "",
-    parameter real   LOOP_OFFSET_DB = 0.0
+    parameter real   LOOP_OFFSET_DB = 0.0,
+    parameter real   WAKE_NS        = 20.0
 ) (
     input  real        rf_inp,
     input  real        rf_inn,
@@ -15,6 +16,7 @@ module kavga_model #(
     input  real        vss,
     input  logic       clk,
     input  logic [4:0] code,
+    input  logic       sense_en,
     output logic       cmp_out,
     input  real        rf_hz,
     input  real        gain_shift_db
@@ -237,9 +239,18 @@ module kavga_model #(
         det_out = chain(1, dbm(port_out) - pad_db);
     end
 
-    // comparator, decided on the falling edge
+    // sensing chain, settled WAKE_NS after sense_en rises
+    realtime woken_at = 0.0;
+
+    always @(posedge sense_en) woken_at = $realtime;
+
+    // comparator, decided on the falling edge; asleep, its latch is held in precharge and keeps the last decision
     always @(negedge clk)
-        if (ready && powered && known) cmp_out <= excess(det_out, det_in) > threshold_v;
-        else                  cmp_out <= 1'bx;
+        if (sense_en === 1'b0)
+            cmp_out <= cmp_out;
+        else if (sense_en === 1'b1 && ready && powered && known && $realtime - woken_at >= WAKE_NS)
+            cmp_out <= excess(det_out, det_in) > threshold_v;
+        else
+            cmp_out <= 1'bx;
 
 endmodule

@@ -8,18 +8,18 @@ module model_bench #(
     localparam real TARGET_DB = 3.0;
 
     real  emf, outp, outn, phase;
-    logic clk = 1'b0, rst_n = 1'b0, probe = 1'b1, cmp_out, tone_en, cal_done;
+    logic clk = 1'b0, rst_n = 1'b0, probe = 1'b1, cmp_out, tone_en, sense_en, cal_done;
     logic [4:0] code, setting;
     int   edges = 0;
 
     kavga_model #(.PARAMS(PARAMS)) channel (
         .rf_inp(emf), .rf_inn(-emf), .rf_outp(outp), .rf_outn(outn), .rf_phase_deg(phase),
-        .vdd(1.2), .vss(0.0), .clk(clk), .code(setting), .cmp_out(cmp_out), .rf_hz(30e9), .gain_shift_db(0.0)
+        .vdd(1.2), .vss(0.0), .clk(clk), .code(setting), .sense_en(sense_en), .cmp_out(cmp_out), .rf_hz(30e9), .gain_shift_db(0.0)
     );
 
     kavga_ctrl ctrl (
         .clk(clk), .rst_n(rst_n), .cal_en(1'b1), .code_in(5'b00000), .cmp_out(cmp_out),
-        .code(code), .tone_en(tone_en), .cal_done(cal_done)
+        .code(code), .tone_en(tone_en), .sense_en(sense_en), .cal_done(cal_done)
     );
 
     // the probe reads the top code before the controller takes over

@@ -8,18 +8,18 @@ module records #(
     localparam real REF_EMF = 44.72e-3;
 
     real  emf, outp, outn, phase, shift = 0.0, hz = 30e9, level_emf = REF_EMF;
-    logic clk = 1'b0, rst_n = 1'b0, cmp_out, tone_en, cal_done, tracing = 1'b0;
+    logic clk = 1'b0, rst_n = 1'b0, cmp_out, tone_en, sense_en, cal_done, tracing = 1'b0;
     logic [4:0] code;
     int   edges;
 
     kavga_model #(.PARAMS(PARAMS)) channel (
         .rf_inp(emf), .rf_inn(-emf), .rf_outp(outp), .rf_outn(outn), .rf_phase_deg(phase),
-        .vdd(1.2), .vss(0.0), .clk(clk), .code(code), .cmp_out(cmp_out), .rf_hz(hz), .gain_shift_db(shift)
+        .vdd(1.2), .vss(0.0), .clk(clk), .code(code), .sense_en(sense_en), .cmp_out(cmp_out), .rf_hz(hz), .gain_shift_db(shift)
     );
 
     kavga_ctrl ctrl (
         .clk(clk), .rst_n(rst_n), .cal_en(1'b1), .code_in(5'b00000), .cmp_out(cmp_out),
-        .code(code), .tone_en(tone_en), .cal_done(cal_done)
+        .code(code), .tone_en(tone_en), .sense_en(sense_en), .cal_done(cal_done)
     );
 
     assign emf = tone_en || cal_done ? level_emf : 0.0;

@@ -3,11 +3,12 @@
 // d_cosim takes one input and one output vector, and lists their bits msb first
 module kavga_cosim (
     input  logic [8:0] digital_in,
-    output logic [6:0] digital_out
+    output logic [7:0] digital_out
 );
 
     logic [4:0] code;
     logic       tone_en;
+    logic       sense_en;
     logic       cal_done;
 
     kavga_ctrl ctrl (
@@ -18,9 +19,10 @@ module kavga_cosim (
         .cmp_out (digital_in[0]),
         .code    (code),
         .tone_en (tone_en),
+        .sense_en(sense_en),
         .cal_done(cal_done)
     );
 
-    assign digital_out = {code, tone_en, cal_done};
+    assign digital_out = {code, tone_en, sense_en, cal_done};
 
 endmodule

@@ -8,6 +8,7 @@ module kavga_ctrl (
     input  logic       cmp_out,
     output logic [4:0] code,
     output logic       tone_en,
+    output logic       sense_en,
     output logic       cal_done
 );
 
@@ -31,9 +32,10 @@ module kavga_ctrl (
 
     assign cal_en_s = cal_en_sync[1];
 
-    // successive approximation, two cycles a bit
+    // successive approximation, two cycles a bit after two cycles of wake-up
     logic [4:0] trial;
     logic       decide;
+    logic       waking;
     logic       busy;
     logic       cal_en_last;
 
@@ -42,8 +44,10 @@ module kavga_ctrl (
             code        <= 5'b00000;
             trial       <= 5'b00000;
             decide      <= 1'b0;
+            waking      <= 1'b0;
             busy        <= 1'b0;
             tone_en     <= 1'b0;
+            sense_en    <= 1'b0;
             cal_done    <= 1'b0;
             cal_en_last <= 1'b0;
         end else begin
@@ -52,24 +56,32 @@ module kavga_ctrl (
                 code     <= code_in;
                 busy     <= 1'b0;
                 decide   <= 1'b0;
+                waking   <= 1'b0;
                 tone_en  <= 1'b0;
+                sense_en <= 1'b0;
                 cal_done <= 1'b0;
             end else if (!cal_en_last) begin
-                code     <= 5'b10000;
                 trial    <= 5'b10000;
                 decide   <= 1'b0;
+                waking   <= 1'b1;
                 busy     <= 1'b1;
                 tone_en  <= 1'b1;
+                sense_en <= 1'b1;
                 cal_done <= 1'b0;
             end else if (busy) begin
                 decide <= !decide;
-                // cmp_out was latched on the falling edge half a cycle ago
-                if (decide) begin
+                // the sensing chain wakes for two cycles, so the first trial is written without a decision
+                if (decide && waking) begin
+                    code   <= trial;
+                    waking <= 1'b0;
+                end else if (decide) begin
+                    // cmp_out was latched on the falling edge half a cycle ago
                     code  <= (cmp_out ? code & ~trial : code) | (trial >> 1);
                     trial <= trial >> 1;
                     if (trial[0]) begin
                         busy     <= 1'b0;
                         tone_en  <= 1'b0;
+                        sense_en <= 1'b0;
                         cal_done <= 1'b1;
                     end
                 end

@@ -5,7 +5,7 @@ module kavga_ctrl_tb;
     localparam real PERIOD_NS = 10.0;
     localparam real TONE_EMF_V = 44.72e-3;
     localparam real TONE_HZ = 30e9;
-    localparam int  DONE_EDGE = 13;
+    localparam int  DONE_EDGE = 15;
     localparam int  DONE_LIMIT = 16;
     localparam real TIMEOUT_NS = 200e3;
 
@@ -16,6 +16,7 @@ module kavga_ctrl_tb;
     logic       cmp_out;
     logic [4:0] code;
     logic       tone_en;
+    logic       sense_en;
     logic       cal_done;
 
     real rf_inp, rf_inn, rf_outp, rf_outn, rf_phase_deg;
@@ -40,6 +41,7 @@ module kavga_ctrl_tb;
         .cmp_out (cmp_out),
         .code    (code),
         .tone_en (tone_en),
+        .sense_en(sense_en),
         .cal_done(cal_done)
     );
 
@@ -53,6 +55,7 @@ module kavga_ctrl_tb;
         .vss          (vss),
         .clk          (clk),
         .code         (code),
+        .sense_en     (sense_en),
         .cmp_out      (cmp_out),
         .rf_hz        (rf_hz),
         .gain_shift_db(gain_shift_db)
@@ -70,10 +73,13 @@ module kavga_ctrl_tb;
         end
     endfunction
 
+    // tone_en and sense_en rise and fall on the same edges
     task automatic expect_outputs(input string name, input string where, input logic [4:0] code_want,
-                                  input logic tone_want, input logic done_want);
+                                  input logic enable_want, input logic done_want);
         check(code === code_want, name, $sformatf("%s: code %b, expected %b", where, code, code_want));
-        check(tone_en === tone_want, name, $sformatf("%s: tone_en %b, expected %b", where, tone_en, tone_want));
+        check(tone_en === enable_want, name, $sformatf("%s: tone_en %b, expected %b", where, tone_en, enable_want));
+        check(sense_en === enable_want, name,
+              $sformatf("%s: sense_en %b, expected %b", where, sense_en, enable_want));
         check(cal_done === done_want, name, $sformatf("%s: cal_done %b, expected %b", where, cal_done, done_want));
     endtask
 
@@ -123,7 +129,10 @@ module kavga_ctrl_tb;
             if (gain_table[c] + shift_db <= balance_table[c]) predicted_code = c;
     endfunction
 
-    // search, checked on each rising edge
+    // search, checked on each rising edge: two wake-up edges, the first trial, then a write every other edge
+    localparam int FIRST_TRIAL_STEP = 2;
+    localparam int LAST_WRITE_STEP = 12;
+
     int         step;
     logic [4:0] held;
 
@@ -131,16 +140,19 @@ module kavga_ctrl_tb;
         int         bit_index;
         logic [4:0] want;
 
+        if (step == 0) held = code;
         @(posedge clk);
         #1;
-        if (step == 0) begin
-            expect_outputs(name, "search start", 5'b10000, 1'b1, 1'b0);
-        end else if (step > 10) begin
-            expect_outputs(name, $sformatf("hold %0d after the last write", step - 10), held, 1'b0, 1'b1);
+        if (step < FIRST_TRIAL_STEP) begin
+            expect_outputs(name, $sformatf("wake-up edge %0d, code held", step + 1), held, 1'b1, 1'b0);
+        end else if (step == FIRST_TRIAL_STEP) begin
+            expect_outputs(name, "first trial", 5'b10000, 1'b1, 1'b0);
+        end else if (step > LAST_WRITE_STEP) begin
+            expect_outputs(name, $sformatf("hold %0d after the last write", step - LAST_WRITE_STEP), held, 1'b0, 1'b1);
         end else if (step % 2 == 1) begin
             expect_outputs(name, $sformatf("edge %0d of the search, no write", step), held, 1'b1, 1'b0);
         end else begin
-            bit_index = 5 - step / 2;
+            bit_index = (LAST_WRITE_STEP - step) / 2;
             want = decision === 1'b1 ? held & ~(5'b00001 << bit_index) : held;
             if (bit_index > 0) want |= 5'b00001 << (bit_index - 1);
             check(decision === 1'b0 || decision === 1'b1, name,
@@ -159,7 +171,7 @@ module kavga_ctrl_tb;
     endtask
 
     task automatic finish_search(input string name, input int target);
-        while (step < 13) search_edge(name);
+        while (step < LAST_WRITE_STEP + 3) search_edge(name);
         check(code === target[4:0], name, $sformatf("settled code %b, predicted %b", code, target[4:0]));
     endtask
 
@@ -227,7 +239,7 @@ module kavga_ctrl_tb;
         cal_en = 1'b1;
         code_in = ~target[4:0];
         release_reset(name);
-        search_edges(name, 11);
+        search_edges(name, LAST_WRITE_STEP + 1);
         check_done_edge(name);
         finish_search(name, predicted);
     endtask
@@ -304,7 +316,7 @@ module kavga_ctrl_tb;
 
         gain_shift_db = shift_for(27);
         release_reset(name);
-        search_edges(name, 11);
+        search_edges(name, LAST_WRITE_STEP + 1);
         check_done_edge(name);
         finish_search(name, predicted_code(gain_shift_db));
     endtask

@@ -12,6 +12,7 @@ module kavga_reset_tb;
     logic       cmp_out = 1'bx;
     logic [4:0] code;
     logic       tone_en;
+    logic       sense_en;
     logic       cal_done;
 
     always #(PERIOD_NS / 2.0) clk = !clk;
@@ -24,6 +25,7 @@ module kavga_reset_tb;
         .cmp_out (cmp_out),
         .code    (code),
         .tone_en (tone_en),
+        .sense_en(sense_en),
         .cal_done(cal_done)
     );
 
@@ -41,6 +43,7 @@ module kavga_reset_tb;
         samples++;
         foreach (code[n]) if (code[n] !== 1'b0 && code[n] !== 1'b1) unknowns++;
         if (tone_en !== 1'b0 && tone_en !== 1'b1) unknowns++;
+        if (sense_en !== 1'b0 && sense_en !== 1'b1) unknowns++;
         if (cal_done !== 1'b0 && cal_done !== 1'b1) unknowns++;
     end
 
