@@ -16,15 +16,18 @@ rdp dp inp 3k
 rdn dn inn 3k
 cdp inp 0 200f
 cdn inn 0 200f
-xpre inp inn pre_p pre_n vbp vdd_pre 0 cmp_pre
-xsa_load pre_p pre_n clk load_out vdd_sa 0 cmp_sa
+* awake
+vsense sense_source 0 {vdd}
+rsense sense_source sense_en 100
+xpre inp inn pre_p pre_n vbp sense_en vdd_pre 0 cmp_pre
+xsa_load pre_p pre_n clk load_out sense_en vdd_sa 0 cmp_sa
 
 * comparator alone, 1 mV alternating each cycle through the preamplifier's output resistance
 vsp sp 0 pulse({vcm_sa + vsa} {vcm_sa - vsa} 10n 50p 50p {20n - 50p} 40n)
 vsn sn 0 pulse({vcm_sa - vsa} {vcm_sa + vsa} 10n 50p 50p {20n - 50p} 40n)
 rsp sp sa_p {rpre}
 rsn sn sa_n {rpre}
-xsa sa_p sa_n clk cmp_out vdd_sa 0 cmp_sa
+xsa sa_p sa_n clk cmp_out sense_en vdd_sa 0 cmp_sa
 cout cmp_out 0 5f
 
 vclk clks 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)

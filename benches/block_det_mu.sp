@@ -7,8 +7,10 @@ xbias vdd 0 iamp vbp bias_ptat
 vamp iamp amp_ref 0
 xamp_ref amp_ref amp_ref 0 0 npn13G2 Nx=1
 
-xbuf inp inn drive_p drive_n buf_bias vbp vdd 0 det_buf
-xdet drive_p drive_n det ref vbp vdd 0 det_sq
+vsense sense_source 0 {vdd}
+rsense sense_source sense_en 100
+xbuf inp inn drive_p drive_n buf_bias vbp sense_en vdd 0 det_buf
+xdet drive_p drive_n det ref vbp sense_en vdd 0 det_sq
 
 * 50 ohm a side, ports 1 and 2 the buffer input, 3 and 4 the detector drive
 v1 inp 0 dc 0 ac 1 portnum 1 z0 50

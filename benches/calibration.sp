@@ -32,9 +32,9 @@ rsource_n emf_n rf_inn 50
 * next combiner input, differential only
 rload rf_outp rf_outn 100
 
-* common-mode kick at the output while the second bit settles
-ikick_p 0 rf_outp pulse(0 1m 38n 20p 20p 200p 1)
-ikick_n 0 rf_outn pulse(0 1m 38n 20p 20p 200p 1)
+* common-mode kick at the output 2 ns before the first decision
+ikick_p 0 rf_outp pulse(0 1m 58n 20p 20p 200p 1)
+ikick_n 0 rf_outn pulse(0 1m 58n 20p 20p 200p 1)
 
 xdut rf_inp rf_inn rf_outp rf_outn vdd 0 clk rst_n cal_en code_in4 code_in3 code_in2 code_in1 code_in0
 + code4 code3 code2 code1 code0 tone_en cal_done kavga
@@ -48,14 +48,16 @@ option xtrtol=7
 * stays within 0.03 db of .ac (tran_check)
 option method=trap
 save v(rf_outp) v(rf_outn) v(emf_p) v(emf_n) v(rst_n) v(cal_done) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd)
-tran 1p 141n 0 0.5p
++ v(xdut.sense_en)
+tran 1p 158n 0 0.5p
 
 meas tran t_reset when v(rst_n)=0.6 rise=1
 meas tran t_done when v(cal_done)=0.6 rise=1
 let settle_cycles = ceil((t_done - t_reset) / 10n)
 
-* settled code, read after the gates settle
-let t_start = t_done + 3n
+* settled code, read after the gates settle, in mission mode with the sensing chain asleep
+meas tran t_sleep when v(xdut.sense_en)=0.6 fall=1
+let t_start = t_done + 5n
 let t_stop = t_start + 6n
 meas tran level4 find v(code4) at=$&t_start
 meas tran level3 find v(code3) at=$&t_start
@@ -80,9 +82,15 @@ meas tran sc integ source_cosine from=$&t_start to=$&t_stop
 let gain_db = 20 * log10(2 * sqrt(os^2 + oc^2) / sqrt(ss^2 + sc^2))
 let gain_error_db = gain_db - 3.0
 
-meas tran supply_current avg i(vdd) from=$&t_start to=$&t_stop
-let power_mw = -supply_current * supply * 1e3
+* supply power in mission mode, and in calibration mode over the last cycle of the search
+meas tran mission_current avg i(vdd) from=$&t_start to=$&t_stop
+let power_mission_mw = -mission_current * supply * 1e3
+let t_last = t_done - 9.5n
+let t_write = t_done - 0.5n
+meas tran search_current avg i(vdd) from=$&t_last to=$&t_write
+let power_mw = -search_current * supply * 1e3
+let asleep_ns = (t_start - t_sleep) * 1e9
 
-print settled_code gain_db gain_error_db settle_cycles power_mw
+print settled_code gain_db gain_error_db settle_cycles power_mw power_mission_mw asleep_ns
 .endc
 .end

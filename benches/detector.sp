@@ -11,9 +11,10 @@ vamp iamp amp_ref 0
 xamp_ref amp_ref amp_ref 0 0 npn13G2 Nx=1
 
 * input port: 50 ohm source and the attenuator's 50 ohm a side
-* source emf envelope a side, 44.72 mV is -20 dBm available: -28, -20, -19 and -21 dBm
-venv env 0 pwl(0 0 0.1n 17.80m 15n 17.80m 15.1n 44.72m 35n 44.72m
-+ 35.1n 50.18m 43n 50.18m 43.1n 39.86m 51n 39.86m)
+* source emf envelope a side, 44.72 mV is -20 dBm available: -28, -20, -19 and -21 dBm. The 8 dB step
+* comes 35 ns after sense_en rises, where the controller's first decision falls.
+venv env 0 pwl(0 0 0.1n 17.80m 36n 17.80m 36.1n 44.72m 56n 44.72m
++ 56.1n 50.18m 64n 50.18m 64.1n 39.86m 72n 39.86m)
 bsource_ip emf_ip 0 v = v(env) * sin(2*pi*30e9*time)
 bsource_in emf_in 0 v = -v(env) * sin(2*pi*30e9*time)
 rsource_ip emf_ip rf_inp 50
@@ -22,7 +23,7 @@ rterm_ip rf_inp 0 50
 rterm_in rf_inn 0 50
 
 * output port at the nominal flip ratio of the two chains, block_det balance_db at tt, as in offset
-.param balance_db = 2.72
+.param balance_db = 2.75
 bsource_op emf_op 0 v = pwr(10, {balance_db}/20) * v(env) * sin(2*pi*30e9*time)
 bsource_on emf_on 0 v = -pwr(10, {balance_db}/20) * v(env) * sin(2*pi*30e9*time)
 rsource_op emf_op rf_outp 50
@@ -30,46 +31,67 @@ rsource_on emf_on rf_outn 50
 rterm_op rf_outp 0 50
 rterm_on rf_outn 0 50
 
+* the chain wakes at 1 ns, with the tone already on
+vsense sense_source 0 pwl(0 0 1n 0 1.1n {vdd})
+rsense sense_source sense_en 100
+
 * latch held in precharge
-xsense rf_inp rf_inn rf_outp rf_outn vdd_sense cmp_out vbp vdd_sense 0 sense
+xsense rf_inp rf_inn rf_outp rf_outn vdd_sense cmp_out sense_en vbp vdd_sense 0 sense
 
 .control
 option rshunt=1e12
 option method=trap
 save vdd_sense#branch v(xsense.det_out) v(xsense.det_in) v(xsense.in_drive_p) v(xsense.in_drive_n) v(rf_inp) v(rf_inn)
++ v(sense_en)
 * trap at 0.5 ps is the step that passed tran_check at every corner, 0.7 ps read ff_cold low
-tran 0.5p 51n 0 0.5p
+tran 0.5p 72n 0 0.5p
 
-* settling after the -28 to -20 dBm step at 15 ns
+* settling after the -28 to -20 dBm step at 36 ns
 let out = v(xsense.det_in)
-meas tran v_low avg out from=14n to=15n
-meas tran v_high avg out from=34n to=35n
+meas tran v_low avg out from=35n to=36n
+meas tran v_high avg out from=55n to=56n
 let error = abs(out - v_high)
 let tolerance = 0.02 * abs(v_high - v_low)
-let window = (time gt 15n) * (time lt 35n) * (error gt tolerance)
-let settle_ns = (vecmax(time * window) - 15n) * 1e9
+let window = (time gt 36n) * (time lt 56n) * (error gt tolerance)
+let settle_ns = (vecmax(time * window) - 36n) * 1e9
 print settle_ns
+
+* wake-up: from sense_en rising until both detectors stay within the same tolerance of their level
+* before the step, the accuracy that every later decision gets
+let half_supply = supply / 2
+meas tran t_wake when v(sense_en)=$&half_supply rise=1
+let other = v(xsense.det_out)
+meas tran other_low avg other from=35n to=36n
+let outside = ((abs(out - v_low) gt tolerance) + (abs(other - other_low) gt tolerance)) gt 0
+let asleep = (time lt 36n) * (time gt t_wake) * outside
+let wake_ns = (vecmax(time * asleep) - t_wake) * 1e9
+print wake_ns
 
 * output level, drive and port at -20 dBm
 let drive = v(xsense.in_drive_p) - v(xsense.in_drive_n)
 let port = v(rf_inp) - v(rf_inn)
-meas tran drive_pp pp drive from=34n to=35n
-meas tran port_pp pp port from=34n to=35n
+meas tran drive_pp pp drive from=55n to=56n
+meas tran port_pp pp port from=55n to=56n
 let drive_mv = drive_pp / 4 * 1e3
 let port_mv = port_pp / 4 * 1e3
 print drive_mv port_mv
-meas tran det_out_v avg out from=34n to=35n
+meas tran det_out_v avg out from=55n to=56n
 
 * slope around -20 dBm
-meas tran v_m19 avg out from=42n to=43n
-meas tran v_m21 avg out from=50n to=51n
+meas tran v_m19 avg out from=63n to=64n
+meas tran v_m21 avg out from=71n to=72n
 let slope_mv_db = (v_m21 - v_m19) / 2 * 1e3
 print slope_mv_db
 
 * power of the sensing chain at -20 dBm, both detectors near balance
-meas tran i_sense avg vdd_sense#branch from=34n to=35n
+meas tran i_sense avg vdd_sense#branch from=55n to=56n
 let sense_mw = -i_sense * supply * 1e3
-meas tran det_other_v avg v(xsense.det_out) from=34n to=35n
+meas tran det_other_v avg v(xsense.det_out) from=55n to=56n
 print sense_mw
+
+* and asleep, before sense_en rises
+meas tran i_sleep avg vdd_sense#branch from=0.5n to=1n
+let sense_sleep_mw = -i_sleep * supply * 1e3
+print sense_sleep_mw
 .endc
 .end

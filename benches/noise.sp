@@ -16,7 +16,10 @@ rsource_p emf_p rf_inp 50
 rsource_n emf_n rf_inn 50
 rload rf_outp rf_outn 100
 
-xdut rf_inp rf_inn rf_outp rf_outn vdd 0 clk code4 code3 code2 code1 code0 cmp_out channel
+* mission mode, sensing chain asleep
+vsense sense_source 0 0
+rsense sense_source sense_en 100
+xdut rf_inp rf_inn rf_outp rf_outn vdd 0 clk code4 code3 code2 code1 code0 cmp_out sense_en channel
 
 * run temperature, for the 290 k reference of the noise figure
 btemperature celsius 0 v = temper

@@ -6,7 +6,7 @@ loop offset from the ports to cmp_out, one mismatch sample
 * holds are fitted with a parabola instead of being interpolated in power.
 .param emf_in = 44.72m
 * nominal flip ratio of the two chains, block_det balance_db at tt
-.param balance_db = 2.72
+.param balance_db = 2.75
 .param span_db = 1.5
 .csparam balance = {balance_db}
 .csparam span = {span_db}
@@ -38,7 +38,10 @@ rterm_on rf_outn 0 50
 vclock clock_source 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
 rclock clock_source clk 100
 
-xsense rf_inp rf_inn rf_outp rf_outn clk cmp_out vbp vdd 0 sense
+* chains awake from the start
+vsense sense_source 0 {vdd}
+rsense sense_source sense_en 100
+xsense rf_inp rf_inn rf_outp rf_outn clk cmp_out sense_en vbp vdd 0 sense
 
 .control
 option rshunt=1e12

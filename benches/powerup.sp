@@ -56,7 +56,7 @@ option xtrtol=7
 * code settled here shows the sequence, while the calibration bench gives the gain figure.
 * gear is kept here because trapezoidal stopped the ramp with a nan in an hbt's self-heating.
 save v(rst_n) v(cal_done) v(tone_en) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xchan.bias) v(xdut.xchan.vbp) v(steady_bias) v(steady_line)
-let t_stop = release + 145n
+let t_stop = release + 165n
 tran 1n $&t_stop 0 0.5n
 
 * state at reset release against the biased state

@@ -10,7 +10,10 @@ vcode3 code3 0 0
 vcode2 code2 0 0
 vcode1 code1 0 0
 vcode0 code0 0 0
-xdut rf_inp rf_inn rf_outp rf_outn vdd 0 clk code4 code3 code2 code1 code0 cmp_out channel
+* mission mode, sensing chain asleep
+vsense sense_source 0 0
+rsense sense_source sense_en 100
+xdut rf_inp rf_inn rf_outp rf_outn vdd 0 clk code4 code3 code2 code1 code0 cmp_out sense_en channel
 
 * ports 1 and 3 are the input pair, 2 and 4 the output pair
 vport1 rf_inp 0 dc 0 ac 1 portnum 1 z0 50

@@ -16,9 +16,12 @@ routp outp 0 50
 routn outn 0 50
 
 * the sensing chain on vbp, as in the channel, with its clock held low
-xsense inp inn outp outn clk cmp_out vbp vdd 0 sense
+xsense inp inn outp outn clk cmp_out sense_en vbp vdd 0 sense
 vclk clk_source 0 0
 rclk clk_source clk 50
+* asleep, as reset holds sense_en low at power-up
+vsense sense_source 0 0
+rsense sense_source sense_en 50
 
 .control
 op

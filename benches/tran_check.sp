@@ -13,7 +13,10 @@ vcode3 code3 0 0
 vcode2 code2 0 0
 vcode1 code1 0 0
 vcode0 code0 0 0
-xdut rf_inp rf_inn rf_outp rf_outn vdd 0 clk code4 code3 code2 code1 code0 cmp_out channel
+* sensing chain awake, as in the calibration
+vsense sense_source 0 {vdd}
+rsense sense_source sense_en 100
+xdut rf_inp rf_inn rf_outp rf_outn vdd 0 clk code4 code3 code2 code1 code0 cmp_out sense_en channel
 
 * the same sources serve .ac and the transient
 vtone_p emf_p 0 dc 0 ac 0.5 sin(0 {tone_emf/2} 30g)

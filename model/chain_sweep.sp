@@ -27,7 +27,10 @@ rterm_op rf_outp 0 50
 rterm_on rf_outn 0 50
 
 * latch held in precharge
-xsense rf_inp rf_inn rf_outp rf_outn vdd cmp_out vbp vdd 0 sense
+* chains awake
+vsense sense_source 0 {vdd}
+rsense sense_source sense_en 100
+xsense rf_inp rf_inn rf_outp rf_outn vdd cmp_out sense_en vbp vdd 0 sense
 
 .control
 option rshunt=1e12

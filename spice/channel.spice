@@ -4,7 +4,7 @@
 .include amp_coils.spice
 .include sense.spice
 
-.subckt channel rf_inp rf_inn rf_outp rf_outn vdd vss clk code4 code3 code2 code1 code0 cmp_out
+.subckt channel rf_inp rf_inn rf_outp rf_outn vdd vss clk code4 code3 code2 code1 code0 cmp_out sense_en
 
 * switch drivers
 xdrv4 code4 b4 bn4 vdd vss sw_drv
@@ -17,8 +17,8 @@ xdrv0 code0 b0 bn0 vdd vss sw_drv
 xcore rf_inp rf_inn rf_outp rf_outn b4 b3 b2 bn4 bn3 bn2 bn1 bn0 basep basen collp colln bias vdd vss vga_core
 xcoils basep basen collp colln bias vdd vss amp_coils
 
-* level detection and comparison
-xsense rf_inp rf_inn rf_outp rf_outn clk cmp_out vbp vdd vss sense
+* level detection and comparison, awake while sense_en is high
+xsense rf_inp rf_inn rf_outp rf_outn clk cmp_out sense_en vbp vdd vss sense
 
 xbias vdd vss bias vbp bias_ptat
 .ends channel

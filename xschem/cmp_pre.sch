@@ -9,8 +9,9 @@ C {ipin.sym} -600 -260 0 0 {name=pin1 lab=inn}
 C {opin.sym} -600 -220 0 0 {name=pin2 lab=outp}
 C {opin.sym} -600 -180 0 0 {name=pin3 lab=outn}
 C {ipin.sym} -600 -140 0 0 {name=pin4 lab=vbp}
-C {iopin.sym} -600 -100 0 0 {name=pin5 lab=vdd}
-C {iopin.sym} -600 -60 0 0 {name=pin6 lab=vss}
+C {ipin.sym} -600 -100 0 0 {name=pin7 lab=sense_en}
+C {iopin.sym} -600 -60 0 0 {name=pin5 lab=vdd}
+C {iopin.sym} -600 -20 0 0 {name=pin6 lab=vss}
 T {loads} -300 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -300 -320 0 0 {name=R1 w=3e-6 l=86.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 -350 0 0 {name=p1 lab=vdd}
@@ -33,7 +34,7 @@ C {lab_pin.sym} 170 30 0 0 {name=p11 lab=tail}
 C {lab_pin.sym} 170 0 0 0 {name=p12 lab=vss}
 T {tail from the ptat line} -300 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 320 0 0 {name=M3 l=1e-6 w=8e-6 ng=2 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -280 350 0 0 {name=p13 lab=nbias}
+C {lab_pin.sym} -280 350 0 0 {name=p13 lab=feed}
 C {lab_pin.sym} -320 320 0 0 {name=p14 lab=vbp}
 C {lab_pin.sym} -280 290 0 0 {name=p15 lab=vdd}
 C {lab_pin.sym} -280 320 0 0 {name=p16 lab=vdd}
@@ -44,7 +45,7 @@ C {lab_pin.sym} 130 320 0 0 {name=p18 lab=nbias}
 C {lab_pin.sym} 170 350 0 0 {name=p19 lab=vss}
 C {lab_pin.sym} 170 320 0 0 {name=p20 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 320 0 0 {name=M5 l=1e-6 w=10e-6 ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 290 0 0 {name=p21 lab=tail}
+C {lab_pin.sym} 620 290 0 0 {name=p21 lab=sink}
 C {lab_pin.sym} 580 320 0 0 {name=p22 lab=nbias}
 C {lab_pin.sym} 620 350 0 0 {name=p23 lab=vss}
 C {lab_pin.sym} 620 320 0 0 {name=p24 lab=vss}
@@ -62,3 +63,15 @@ C {lab_pin.sym} 600 670 0 0 {name=p30 lab=vss}
 C {capa.sym} 1050 640 0 0 {name=C4 m=1 value=5f}
 C {lab_pin.sym} 1050 610 0 0 {name=p31 lab=outn}
 C {lab_pin.sym} 1050 670 0 0 {name=p32 lab=vss}
+T {sleep switches, both off while sense_en is low} -300 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 520 0 0 {name=M6 l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 490 0 0 {name=s1 lab=feed}
+C {lab_pin.sym} -320 520 0 0 {name=s2 lab=sense_en}
+C {lab_pin.sym} -280 550 0 0 {name=s3 lab=nbias}
+C {lab_pin.sym} -280 520 0 0 {name=s4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 520 0 0 {name=M7 l=0.13e-6 w=10e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 490 0 0 {name=s5 lab=tail}
+C {lab_pin.sym} 130 520 0 0 {name=s6 lab=sense_en}
+C {lab_pin.sym} 170 550 0 0 {name=s7 lab=sink}
+C {lab_pin.sym} 170 520 0 0 {name=s8 lab=vss}
+T {6 mV at 100 uA, inside the tail's headroom} 190 510 0 0 0.2 0.2 {}

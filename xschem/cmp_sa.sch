@@ -8,11 +8,12 @@ C {ipin.sym} -600 -300 0 0 {name=pinp lab=inp}
 C {ipin.sym} -600 -260 0 0 {name=pinn lab=inn}
 C {ipin.sym} -600 -220 0 0 {name=pclk lab=clk}
 C {opin.sym} -600 -180 0 0 {name=pout lab=out}
-C {iopin.sym} -600 -140 0 0 {name=pvdd lab=vdd}
-C {iopin.sym} -600 -100 0 0 {name=pvss lab=vss}
-T {clock inverter, evaluation while clk is low} -500 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -300 0 0 {name=M1 l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -380 -330 0 0 {name=p1 lab=vdd}
+C {ipin.sym} -600 -140 0 0 {name=psense lab=sense_en}
+C {iopin.sym} -600 -100 0 0 {name=pvdd lab=vdd}
+C {iopin.sym} -600 -60 0 0 {name=pvss lab=vss}
+T {clock nor, evaluation while clk is low and sense_en high} -500 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -300 0 0 {name=M1 l=0.13e-6 w=4e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 -330 0 0 {name=p1 lab=mid}
 C {lab_pin.sym} -420 -300 0 0 {name=p2 lab=clk}
 C {lab_pin.sym} -380 -270 0 0 {name=p3 lab=ck}
 C {lab_pin.sym} -380 -300 0 0 {name=p4 lab=vdd}
@@ -156,3 +157,25 @@ C {lab_pin.sym} 1040 330 0 0 {name=p108 lab=vss}
 C {capa.sym} 1120 300 0 0 {name=C5 m=1 value=5f}
 C {lab_pin.sym} 1120 270 0 0 {name=p109 lab=out}
 C {lab_pin.sym} 1120 330 0 0 {name=p110 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -600 0 0 {name=M26 l=0.13e-6 w=4e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 -630 0 0 {name=s1 lab=vdd}
+C {lab_pin.sym} -420 -600 0 0 {name=s2 lab=sleep}
+C {lab_pin.sym} -380 -570 0 0 {name=s3 lab=mid}
+C {lab_pin.sym} -380 -600 0 0 {name=s4 lab=vdd}
+T {series pair twice the inverter's width, so ck rises as fast} -360 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -250 -150 0 0 {name=M27 l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -230 -180 0 0 {name=s5 lab=ck}
+C {lab_pin.sym} -270 -150 0 0 {name=s6 lab=sleep}
+C {lab_pin.sym} -230 -120 0 0 {name=s7 lab=vss}
+C {lab_pin.sym} -230 -150 0 0 {name=s8 lab=vss}
+T {sleep, holds the latch in precharge and out at its last decision} -500 -900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -800 0 0 {name=M28 l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 -830 0 0 {name=s9 lab=vdd}
+C {lab_pin.sym} -420 -800 0 0 {name=s10 lab=sense_en}
+C {lab_pin.sym} -380 -770 0 0 {name=s11 lab=sleep}
+C {lab_pin.sym} -380 -800 0 0 {name=s12 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -250 -800 0 0 {name=M29 l=0.13e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -230 -830 0 0 {name=s13 lab=sleep}
+C {lab_pin.sym} -270 -800 0 0 {name=s14 lab=sense_en}
+C {lab_pin.sym} -230 -770 0 0 {name=s15 lab=vss}
+C {lab_pin.sym} -230 -800 0 0 {name=s16 lab=vss}

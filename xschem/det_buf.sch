@@ -10,29 +10,23 @@ C {opin.sym} -600 -220 0 0 {name=pin2 lab=outp}
 C {opin.sym} -600 -180 0 0 {name=pin3 lab=outn}
 C {iopin.sym} -600 -140 0 0 {name=pin4 lab=nb}
 C {ipin.sym} -600 -100 0 0 {name=pin5 lab=vbp}
-C {iopin.sym} -600 -60 0 0 {name=pin6 lab=vdd}
-C {iopin.sym} -600 -20 0 0 {name=pin7 lab=vss}
+C {ipin.sym} -600 -60 0 0 {name=pin8 lab=sense_en}
+C {iopin.sym} -600 -20 0 0 {name=pin6 lab=vdd}
+C {iopin.sym} -600 20 0 0 {name=pin7 lab=vss}
 T {input followers, high impedance to the port or the pad} -300 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -300 -320 0 0 {name=R11 w=2e-6 l=2.04e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -300 -350 0 0 {name=p1 lab=inp}
-C {lab_pin.sym} -300 -290 0 0 {name=p2 lab=stop_p}
-T {300, keeps the input resistance positive below the band} -260 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 150 -320 0 0 {name=R12 w=2e-6 l=2.04e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 150 -350 0 0 {name=p3 lab=inn}
-C {lab_pin.sym} 150 -290 0 0 {name=p4 lab=stop_n}
 C {sg13g2_pr/cap_cmim.sym} 600 -320 0 0 {name=C1 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 -350 0 0 {name=p5 lab=stop_p}
+C {lab_pin.sym} 600 -350 0 0 {name=p5 lab=inp}
 C {lab_pin.sym} 600 -290 0 0 {name=p6 lab=fp}
 T {300f, large against the follower input} 640 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1050 -320 0 0 {name=C2 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1050 -350 0 0 {name=p7 lab=stop_n}
+C {lab_pin.sym} 1050 -350 0 0 {name=p7 lab=inn}
 C {lab_pin.sym} 1050 -290 0 0 {name=p8 lab=fn}
 C {sg13g2_pr/rppd.sym} -300 -140 0 0 {name=R1 w=0.5e-6 l=15.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -300 -170 0 0 {name=p9 lab=vdd}
+C {lab_pin.sym} -300 -170 0 0 {name=p9 lab=wake}
 C {lab_pin.sym} -300 -110 0 0 {name=p10 lab=fp}
-T {8k, base at vdd, little load on the port} -260 -150 0 0 0.2 0.2 {}
+T {8k from wake, so the follower sleeps with its base at vss; little load on the port} -260 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 150 -140 0 0 {name=R2 w=0.5e-6 l=15.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 150 -170 0 0 {name=p11 lab=vdd}
+C {lab_pin.sym} 150 -170 0 0 {name=p11 lab=wake}
 C {lab_pin.sym} 150 -110 0 0 {name=p12 lab=fn}
 C {sg13g2_pr/npn13G2.sym} 600 -140 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 -170 0 0 {name=p13 lab=vdd}
@@ -61,11 +55,11 @@ C {lab_pin.sym} 1050 10 0 0 {name=p31 lab=sn}
 C {lab_pin.sym} 1050 70 0 0 {name=p32 lab=bn}
 T {gain stage} -300 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -300 360 0 0 {name=R3 w=0.5e-6 l=15.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -300 330 0 0 {name=p33 lab=vdd}
+C {lab_pin.sym} -300 330 0 0 {name=p33 lab=wake}
 C {lab_pin.sym} -300 390 0 0 {name=p34 lab=bp}
-T {8k, base at vdd so the tail sits above vss} -260 350 0 0 0.2 0.2 {}
+T {8k from wake, base at vdd so the tail sits above vss} -260 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 150 360 0 0 {name=R4 w=0.5e-6 l=15.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 150 330 0 0 {name=p35 lab=vdd}
+C {lab_pin.sym} 150 330 0 0 {name=p35 lab=wake}
 C {lab_pin.sym} 150 390 0 0 {name=p36 lab=bn}
 C {sg13g2_pr/npn13G2.sym} 600 360 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 330 0 0 {name=p37 lab=outp}
@@ -169,3 +163,47 @@ C {lab_pin.sym} -300 2250 0 0 {name=p98 lab=vss}
 C {capa.sym} 150 2220 0 0 {name=C13 m=1 value=4f}
 C {lab_pin.sym} 150 2190 0 0 {name=p99 lab=outn}
 C {lab_pin.sym} 150 2250 0 0 {name=p100 lab=vss}
+T {sleep: sense_en low pulls the base feeds to vss, and every current but the tail mirror stops} -300 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 2520 0 0 {name=M6 l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 2490 0 0 {name=s1 lab=vdd}
+C {lab_pin.sym} -320 2520 0 0 {name=s2 lab=sense_en}
+C {lab_pin.sym} -280 2550 0 0 {name=s3 lab=sleep}
+C {lab_pin.sym} -280 2520 0 0 {name=s4 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 2520 0 0 {name=M7 l=0.13e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 2490 0 0 {name=s5 lab=sleep}
+C {lab_pin.sym} 130 2520 0 0 {name=s6 lab=sense_en}
+C {lab_pin.sym} 170 2550 0 0 {name=s7 lab=vss}
+C {lab_pin.sym} 170 2520 0 0 {name=s8 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2520 0 0 {name=M8 l=0.13e-6 w=4e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2490 0 0 {name=s9 lab=vdd}
+C {lab_pin.sym} 580 2520 0 0 {name=s10 lab=sleep}
+C {lab_pin.sym} 620 2550 0 0 {name=s11 lab=wake}
+C {lab_pin.sym} 620 2520 0 0 {name=s12 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 2520 0 0 {name=M9 l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1070 2490 0 0 {name=s13 lab=wake}
+C {lab_pin.sym} 1030 2520 0 0 {name=s14 lab=sleep}
+C {lab_pin.sym} 1070 2550 0 0 {name=s15 lab=vss}
+C {lab_pin.sym} 1070 2520 0 0 {name=s16 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -300 2700 0 0 {name=C14 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -300 2670 0 0 {name=s17 lab=wake}
+C {lab_pin.sym} -300 2730 0 0 {name=s18 lab=vss}
+T {150f, rf ground at the top of the base feeds} -260 2690 0 0 0.2 0.2 {}
+T {awake load, so that the port sees the follower alike awake and asleep} -300 2880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -300 2960 0 0 {name=C15 model=cap_cmim w=1.3e-6 l=1.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -300 2930 0 0 {name=s19 lab=fp}
+C {lab_pin.sym} -300 2990 0 0 {name=s20 lab=cp}
+T {about 2.5f; with the switch's 4k it stands in for the follower's loss of gm asleep, and its loss keeps the input resistance positive} -260 2950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 150 2960 0 0 {name=C16 model=cap_cmim w=1.3e-6 l=1.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 150 2930 0 0 {name=s21 lab=fn}
+C {lab_pin.sym} 150 2990 0 0 {name=s22 lab=cn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2960 0 0 {name=M10 l=0.13e-6 w=0.15e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2930 0 0 {name=s23 lab=cp}
+C {lab_pin.sym} 580 2960 0 0 {name=s24 lab=wake}
+C {lab_pin.sym} 620 2990 0 0 {name=s25 lab=vss}
+C {lab_pin.sym} 620 2960 0 0 {name=s26 lab=vss}
+T {narrowest, so that little capacitance stays asleep} 640 2950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 2960 0 0 {name=M11 l=0.13e-6 w=0.15e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1070 2930 0 0 {name=s27 lab=cn}
+C {lab_pin.sym} 1030 2960 0 0 {name=s28 lab=wake}
+C {lab_pin.sym} 1070 2990 0 0 {name=s29 lab=vss}
+C {lab_pin.sym} 1070 2960 0 0 {name=s30 lab=vss}

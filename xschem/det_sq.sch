@@ -9,8 +9,9 @@ C {ipin.sym} -600 -260 0 0 {name=pin1 lab=inn}
 C {opin.sym} -600 -220 0 0 {name=pin2 lab=out}
 C {iopin.sym} -600 -180 0 0 {name=pin3 lab=ref}
 C {ipin.sym} -600 -140 0 0 {name=pin4 lab=vbp}
-C {iopin.sym} -600 -100 0 0 {name=pin5 lab=vdd}
-C {iopin.sym} -600 -60 0 0 {name=pin6 lab=vss}
+C {ipin.sym} -600 -100 0 0 {name=pin7 lab=sense_en}
+C {iopin.sym} -600 -60 0 0 {name=pin5 lab=vdd}
+C {iopin.sym} -600 -20 0 0 {name=pin6 lab=vss}
 T {coupling and base feed} -300 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -300 -320 0 0 {name=C1 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 -350 0 0 {name=p1 lab=inp}
@@ -75,7 +76,7 @@ C {lab_pin.sym} -300 530 0 0 {name=p42 lab=out}
 T {3.75k, 3k with R4 sets the slope; wide, since the ratio to R4 sets the level} -260 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 150 500 0 0 {name=R4 w=5e-6 l=288e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 150 470 0 0 {name=p43 lab=out}
-C {lab_pin.sym} 150 530 0 0 {name=p44 lab=vss}
+C {lab_pin.sym} 150 530 0 0 {name=p44 lab=sink}
 T {15k, holds out near 0.8 vdd for the preamplifier} 190 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=C3 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 470 0 0 {name=p45 lab=out}
@@ -114,3 +115,9 @@ C {lab_pin.sym} 1050 1170 0 0 {name=p64 lab=vss}
 C {capa.sym} -300 1320 0 0 {name=C9 m=1 value=5f}
 C {lab_pin.sym} -300 1290 0 0 {name=p65 lab=out}
 C {lab_pin.sym} -300 1350 0 0 {name=p66 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 500 0 0 {name=M2 l=0.13e-6 w=8e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1070 470 0 0 {name=s1 lab=sink}
+C {lab_pin.sym} 1030 500 0 0 {name=s2 lab=sense_en}
+C {lab_pin.sym} 1070 530 0 0 {name=s3 lab=vss}
+C {lab_pin.sym} 1070 500 0 0 {name=s4 lab=vss}
+T {sleep switch, 80 ohm under the 15k; asleep out rests at vdd} 1090 490 0 0 0.2 0.2 {}
