@@ -11,6 +11,8 @@ set_timing_derate -early -cell_delay -net_delay 0.95
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 # about 20 fF: the gates of the first sw_drv inverter (4u/2u at 0.13 um) and the line to them
 set_load 0.02 [all_outputs]
+# about 70 fF at mid-swing: the sleep switches and inverters of the sensing chain and the line to them
+set_load 0.07 [get_ports sense_en]
 
 # cmp_sa decides on the falling edge and is valid 1 ns later; its SR latch holds the
 # decision until the next fall, and the controller samples it on the rising edge between

@@ -24,7 +24,7 @@ C {lab_pin.sym} 1050 -290 0 0 {name=p8 lab=fn}
 C {sg13g2_pr/rppd.sym} -300 -140 0 0 {name=R1 w=0.5e-6 l=15.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 -170 0 0 {name=p9 lab=wake}
 C {lab_pin.sym} -300 -110 0 0 {name=p10 lab=fp}
-T {8k from wake, so the follower sleeps with its base at vss; little load on the port} -260 -150 0 0 0.2 0.2 {}
+T {8k from wake, which takes the base to vss asleep; little load on the port} -260 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 150 -140 0 0 {name=R2 w=0.5e-6 l=15.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 150 -170 0 0 {name=p11 lab=wake}
 C {lab_pin.sym} 150 -110 0 0 {name=p12 lab=fn}
@@ -163,7 +163,7 @@ C {lab_pin.sym} -300 2250 0 0 {name=p98 lab=vss}
 C {capa.sym} 150 2220 0 0 {name=C13 m=1 value=4f}
 C {lab_pin.sym} 150 2190 0 0 {name=p99 lab=outn}
 C {lab_pin.sym} 150 2250 0 0 {name=p100 lab=vss}
-T {sleep: sense_en low pulls the base feeds to vss, and every current but the tail mirror stops} -300 2440 0 0 0.2 0.2 {}
+T {sleep, with the base feeds at vss. The tail mirror keeps running, because its 1.35 pF of gates would slow the wake} -300 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 2520 0 0 {name=M6 l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 2490 0 0 {name=s1 lab=vdd}
 C {lab_pin.sym} -320 2520 0 0 {name=s2 lab=sense_en}
@@ -188,11 +188,11 @@ C {sg13g2_pr/cap_cmim.sym} -300 2700 0 0 {name=C14 model=cap_cmim w=10e-6 l=10e-
 C {lab_pin.sym} -300 2670 0 0 {name=s17 lab=wake}
 C {lab_pin.sym} -300 2730 0 0 {name=s18 lab=vss}
 T {150f, rf ground at the top of the base feeds} -260 2690 0 0 0.2 0.2 {}
-T {awake load, so that the port sees the follower alike awake and asleep} -300 2880 0 0 0.2 0.2 {}
+T {awake load, so that the ports see one load in both modes} -300 2880 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -300 2960 0 0 {name=C15 model=cap_cmim w=1.3e-6 l=1.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 2930 0 0 {name=s19 lab=fp}
 C {lab_pin.sym} -300 2990 0 0 {name=s20 lab=cp}
-T {about 2.5f; with the switch's 4k it stands in for the follower's loss of gm asleep, and its loss keeps the input resistance positive} -260 2950 0 0 0.2 0.2 {}
+T {about 2.5f. With the switch's 4k it loads the base awake as the sleeping follower does, and its loss keeps the input resistance positive} -260 2950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 150 2960 0 0 {name=C16 model=cap_cmim w=1.3e-6 l=1.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 150 2930 0 0 {name=s21 lab=fn}
 C {lab_pin.sym} 150 2990 0 0 {name=s22 lab=cn}
