@@ -5,7 +5,7 @@
 module kavga_model #(
     parameter        PARAMS         = "",
     parameter real   LOOP_OFFSET_DB = 0.0,
-    parameter real   WAKE_NS        = 20.0
+    parameter real   WAKE_NS        = 30.0
 ) (
     input  real        rf_inp,
     input  real        rf_inn,
@@ -239,7 +239,7 @@ module kavga_model #(
         det_out = chain(1, dbm(port_out) - pad_db);
     end
 
-    // sensing chain, settled WAKE_NS after sense_en rises
+    // sensing chain, settled WAKE_NS after sense_en rises; an earlier decision reads x
     realtime woken_at = 0.0;
 
     always @(posedge sense_en) woken_at = $realtime;
