@@ -162,7 +162,7 @@ C {lab_pin.sym} -380 -630 0 0 {name=s1 lab=vdd}
 C {lab_pin.sym} -420 -600 0 0 {name=s2 lab=sleep}
 C {lab_pin.sym} -380 -570 0 0 {name=s3 lab=mid}
 C {lab_pin.sym} -380 -600 0 0 {name=s4 lab=vdd}
-T {series pair twice the inverter's width, so ck rises as fast} -360 -610 0 0 0.2 0.2 {}
+T {4u, since two in series must raise ck as fast as one 2u device} -360 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -250 -150 0 0 {name=M27 l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -230 -180 0 0 {name=s5 lab=ck}
 C {lab_pin.sym} -270 -150 0 0 {name=s6 lab=sleep}

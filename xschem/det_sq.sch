@@ -120,4 +120,4 @@ C {lab_pin.sym} 1070 470 0 0 {name=s1 lab=sink}
 C {lab_pin.sym} 1030 500 0 0 {name=s2 lab=sense_en}
 C {lab_pin.sym} 1070 530 0 0 {name=s3 lab=vss}
 C {lab_pin.sym} 1070 500 0 0 {name=s4 lab=vss}
-T {sleep switch, 80 ohm under the 15k; asleep out rests at vdd} 1090 490 0 0 0.2 0.2 {}
+T {sleep switch, 80 ohm under the 15k, so out rests at vdd asleep} 1090 490 0 0 0.2 0.2 {}
