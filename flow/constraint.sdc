@@ -11,6 +11,8 @@ set_timing_derate -early -cell_delay -net_delay 0.95
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 # about 20 fF: the gates of the first sw_drv inverter (4u/2u at 0.13 um) and the line to them
 set_load 0.02 [all_outputs]
+# about 70 fF at mid-swing: the sleep switches and inverters of the sensing chain and the line to them
+set_load 0.07 [get_ports sense_en]
 
 # cmp_sa decides on the falling edge and is valid 1 ns later; its SR latch holds the
 # decision until the next fall, and the controller samples it on the rising edge between
@@ -38,7 +40,8 @@ set_max_delay -ignore_clock_latency -from [get_ports {code_in[*]}] $clk_period
 set_false_path -hold -from [get_ports {code_in[*]}]
 
 # cmp_sa decides 15 ns after each write, and the switch gates and the detectors take most of
-# that, so the code must leave the block within 1.5 ns of the clock edge. tone_en and
-# cal_done are held to the same bound.
-set_output_delay -clock clk -max 8.5 [all_outputs]
-set_output_delay -clock clk -min 0.0 [all_outputs]
+# that, so the code must leave the block within 1.5 ns of the clock edge. tone_en, sense_en
+# and cal_done are held to the same bound, because sense_en starts the 35 ns in which the
+# sensing chain wakes before its first decision.
+set_output_delay -clock clk -max 8.5 [get_ports {code[*] tone_en sense_en cal_done}]
+set_output_delay -clock clk -min 0.0 [get_ports {code[*] tone_en sense_en cal_done}]

@@ -27,7 +27,11 @@ rterm_op rf_outp 0 50
 rterm_on rf_outn 0 50
 
 * latch held in precharge
-xsense rf_inp rf_inn rf_outp rf_outn vdd cmp_out vbp vdd 0 sense
+* chains awake
+vsense sense_source 0 {vdd}
+rsense sense_source sense_en 100
+* the pad in its state for codes 16 and up, which hold the typical settled code
+xsense rf_inp rf_inn rf_outp rf_outn vdd cmp_out sense_en 0 vbp vdd 0 sense
 
 .control
 option rshunt=1e12
