@@ -15,24 +15,29 @@ xamp_ref amp_ref amp_ref 0 0 npn13G2 Nx=1
 * comes 35 ns after sense_en rises, where the controller's first decision falls.
 venv env 0 pwl(0 0 0.1n 17.80m 36n 17.80m 36.1n 44.72m 56n 44.72m
 + 56.1n 50.18m 64n 50.18m 64.1n 39.86m 72n 39.86m)
-bsource_ip emf_ip 0 v = v(env) * sin(2*pi*30e9*time)
-bsource_in emf_in 0 v = -v(env) * sin(2*pi*30e9*time)
+bsource_ip tone_ip 0 v = v(env) * sin(2*pi*30e9*time)
+bsource_in tone_in 0 v = -v(env) * sin(2*pi*30e9*time)
+vsmall_ip emf_ip tone_ip dc 0 ac 0.5
+vsmall_in emf_in tone_in dc 0 ac 0.5 180
 rsource_ip emf_ip rf_inp 50
 rsource_in emf_in rf_inn 50
 rterm_ip rf_inp 0 50
 rterm_in rf_inn 0 50
 
-* output port at the nominal flip ratio of the two chains, block_det balance_db at tt, as in offset
-.param balance_db = 2.75
-bsource_op emf_op 0 v = pwr(10, {balance_db}/20) * v(env) * sin(2*pi*30e9*time)
-bsource_on emf_on 0 v = -pwr(10, {balance_db}/20) * v(env) * sin(2*pi*30e9*time)
+* output port at the chains' small-signal balance, set from an .ac of this corner before the transient
+.param balance_db = 0
+bsource_op tone_op 0 v = pwr(10, {balance_db}/20) * v(env) * sin(2*pi*30e9*time)
+bsource_on tone_on 0 v = -pwr(10, {balance_db}/20) * v(env) * sin(2*pi*30e9*time)
+vsmall_op emf_op tone_op dc 0 ac 0.5
+vsmall_on emf_on tone_on dc 0 ac 0.5 180
 rsource_op emf_op rf_outp 50
 rsource_on emf_on rf_outn 50
 rterm_op rf_outp 0 50
 rterm_on rf_outn 0 50
 
 * the chain wakes at 1 ns, with the tone already on
-vsense sense_source 0 pwl(0 0 1n 0 1.1n {vdd})
+vsense sense_source wake 0 pwl(0 0 1n 0 1.1n {vdd})
+vwake wake 0 0
 rsense sense_source sense_en 100
 
 * latch held in precharge
@@ -41,6 +46,17 @@ xsense rf_inp rf_inn rf_outp rf_outn vdd_sense cmp_out sense_en 0 vbp vdd_sense 
 
 .control
 option rshunt=1e12
+
+* the chains' balance, awake
+alter vwake dc = $&supply
+ac lin 1 30g 30g
+let small_balance = db(v(xsense.in_drive_p) - v(xsense.in_drive_n)) - db(v(rf_inp) - v(rf_inn))
++ - db(v(xsense.out_drive_p) - v(xsense.out_drive_n)) + db(v(rf_outp) - v(rf_outn))
+set balance = "$&small_balance"
+echo "balance_db = $balance"
+alterparam balance_db = $balance
+reset
+
 option method=trap
 save vdd_sense#branch v(xsense.det_out) v(xsense.det_in) v(xsense.in_drive_p) v(xsense.in_drive_n) v(rf_inp) v(rf_inn)
 + v(sense_en)

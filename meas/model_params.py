@@ -97,18 +97,17 @@ def chain_tables(rest, table, ref_dbm):
     return found
 
 
-def flip_ratio(offset_log, offset_deck):
-    """Port ratio in dB at which cmp_out flips: the offset bench's designed balance plus its offset."""
-    balance = re.findall(r"(?im)^\.param +balance_db *= *(\S+)", offset_deck)
-    offset = re.findall(r"(?m)^offset_db += +(\S+)", offset_log)
-    if len(balance) != 1 or len(offset) != 1:
-        raise DataError("the offset bench gave no single balance_db and offset_db")
+def flip_ratio(offset_log):
+    """Port ratio in dB at which cmp_out flips, as the offset bench prints it."""
+    found = re.findall(r"(?m)^flip_port_db += +(\S+)", offset_log)
+    if len(found) != 1:
+        raise DataError("the offset bench printed no single flip_port_db")
     try:
-        value = float(balance[0]) + float(offset[0])
+        value = float(found[0])
     except ValueError:
-        raise DataError("the offset bench printed an offset that is not a number") from None
+        raise DataError("the offset bench printed a flip ratio that is not a number") from None
     if not math.isfinite(value):
-        raise DataError("the offset bench printed an offset that is not finite")
+        raise DataError("the offset bench printed a flip ratio that is not finite")
     return value
 
 

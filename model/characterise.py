@@ -18,6 +18,11 @@ SPICE_FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simul
                            r"\bmeas\w*\b.*\bfailed|unable to open")
 
 
+MISMATCH_OFF = tuple(rf"^alterparam {name}\b" for name in (
+    "npn13G2 mm_ok", "rppd mm_ok", "rhigh mm_ok", "cap_cmim mm_ok",
+    *(f"sg13g2_lv_{kind}_{term}_mm" for kind in ("nmos", "pmos") for term in ("delvto", "factuo", "dw", "dl"))))
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -102,8 +107,9 @@ def main():
     rest, levels = model_params.chain_sweep(chain_text)
     chains = model_params.chain_tables(rest, levels, REF_DBM)
     offset_source = ROOT / "benches/offset.sp"
-    offset_text = simulate(compose(offset_source, folder, header, netlist))
-    flip_db = model_params.flip_ratio(offset_text, offset_source.read_text())
+    # a run with nominal devices needs no mismatch switched off, and the kit's nominal libraries lack those parameters
+    offset_text = simulate(compose(offset_source, folder, header, netlist, drop=MISMATCH_OFF))
+    flip_db = model_params.flip_ratio(offset_text)
 
     fits, residuals = {}, {}
     for name, values in (("gain_fit_db", gain), ("phase_fit_deg", phase), ("term_fit_db", term)):

@@ -120,12 +120,16 @@ def test_chain_sweep_refuses_a_missing_or_garbled_log(text):
         model_params.chain_sweep(text)
 
 
-def test_flip_ratio_adds_the_offset_to_the_balance():
-    deck = ".param balance_db = 2.72\n"
-    assert model_params.flip_ratio("offset_db = -0.120\n", deck) == pytest.approx(2.60)
-    assert model_params.flip_ratio("offset_db = 0.120\n", deck) == pytest.approx(2.84)
+def test_flip_ratio_is_read_as_printed():
+    assert model_params.flip_ratio("loading_db = 0.1\nflip_port_db = 2.845\n") == pytest.approx(2.845)
+    assert model_params.flip_ratio("flip_port_db = -0.5\n") == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("log", ["loading_db = 0.1\n", "flip_port_db = 2.8\nflip_port_db = 2.9\n",
+                                 "flip_port_db = 2.8x\n", "flip_port_db = nan\n"])
+def test_flip_ratio_missing_or_garbled_fails(log):
     with pytest.raises(DataError):
-        model_params.flip_ratio("loading_db = 0.1\n", deck)
+        model_params.flip_ratio(log)
 
 
 def write_parameters(path, top=9.0):
@@ -143,7 +147,7 @@ def test_model_reads_its_parameters(tmp_path):
     write_parameters(path)
     found = characterise.run_model(tmp_path, path)
     assert found["top_gain_db"] == pytest.approx(9.0, abs=1e-4)
-    assert found["settle_cycles"] == 13
+    assert found["settle_cycles"] == 15
 
 
 @pytest.mark.parametrize("damage", ["drop", "gain_fit_db 1 x 2.0", "gain_fit_db 1 2 abc", "gain_fit 1 2 2.0"])
