@@ -111,13 +111,16 @@ def flip_ratio(offset_log):
     return value
 
 
-def write(path, frequency, fits, chains, flip_db, ref_dbm):
-    """The model's parameter file, one 'name i j value' a line."""
+def write(path, frequency, fits, chains=None, flip_db=None, ref_dbm=None):
+    """The model's parameter file, one 'name i j value' a line; without chains, the code tables alone."""
     lines = []
     for index, hz in enumerate(frequency):
         lines.append(f"freq_hz {index} 0 {hz:.6e}")
         for name in ("gain_fit_db", "phase_fit_deg", "term_fit_db"):
             lines += [f"{name} {index} {term} {value:.6f}" for term, value in enumerate(fits[name][index])]
+    if chains is None:
+        path.write_text("\n".join(lines) + "\n")
+        return
     for name in ("chain_in_dbm", "chain_in_v", "chain_out_dbm", "chain_out_v"):
         lines += [f"{name} {index} 0 {value:.6f}" for index, value in enumerate(chains[name])]
     for name in ("rest_in_v", "rest_out_v", "tap_db", "pad_db"):

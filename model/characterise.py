@@ -73,23 +73,43 @@ def simulate(deck):
     return text
 
 
-def run_model(folder, parameter_file):
-    binary = folder / "model_bench.vvp"
-    sources = [ROOT / "model/model_bench.sv", ROOT / "model/kavga_model.sv", ROOT / "rtl/kavga_ctrl.sv"]
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), f'-Pmodel_bench.PARAMS="{parameter_file}"', *map(str, sources)],
+def run_model(folder, parameter_file, top="model_bench"):
+    binary = folder / f"{top}.vvp"
+    sources = [ROOT / f"model/{top}.sv", ROOT / "model/kavga_model.sv"]
+    if top == "model_bench":
+        sources.append(ROOT / "rtl/kavga_ctrl.sv")
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), f'-P{top}.PARAMS="{parameter_file}"', *map(str, sources)],
                               capture_output=True, text=True)
     if compiled.returncode:
         raise BenchError(f"iverilog: {compiled.stderr.strip()[:300]}")
     ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=folder)
-    (folder / "model_bench.log").write_text(ran.stdout + ran.stderr)
+    (folder / f"{top}.log").write_text(ran.stdout + ran.stderr)
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", ran.stdout))
-    wanted = ("top_gain_db", "settled_code", "settle_cycles", "gain_error_db")
+    wanted = ("top_gain_db", "settled_code", "settle_cycles", "gain_error_db") if top == "model_bench" else ("top_gain_db",)
     if ran.returncode or "FATAL" in ran.stdout + ran.stderr or any(name not in figures for name in wanted):
-        raise BenchError(f"the model bench failed, see {folder / 'model_bench.log'}")
+        raise BenchError(f"the model bench failed, see {folder / f'{top}.log'}")
     return {name: float(figures[name]) for name in wanted}
 
 
-def main():
+def code_fits(gain, phase, term):
+    fits, residuals = {}, {}
+    for name, values in (("gain_fit_db", gain), ("phase_fit_deg", phase), ("term_fit_db", term)):
+        solved = [model_params.fit_codes(row) for row in values]
+        fits[name] = [solution for solution, _ in solved]
+        residuals[name] = max(residual for _, residual in solved)
+    return fits, residuals
+
+
+def transistor_top_gain(frequency, gain):
+    centre = int(np.argmin(np.abs(frequency - F_CENTRE)))
+    if abs(frequency[centre] - F_CENTRE) > 1e-6 * F_CENTRE:
+        raise DataError("the .ac has no point at 30 GHz")
+    return float(gain[centre][model_params.TOP])
+
+
+def main(argv):
+    if argv not in ([], ["gain"]):
+        sys.exit("model: usage: python3 -m model.characterise [gain]")
     try:
         folder, header, netlist = (Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
     except KeyError as missing:
@@ -102,6 +122,16 @@ def main():
     band, _ = sparam.load(ac_folder)
     frequency, gain, phase, term = model_params.code_tables(band)
 
+    # the gain path alone, from the .ac, with the chains at their design values
+    if argv == ["gain"]:
+        fits, residuals = code_fits(gain, phase, term)
+        parameter_file = folder / "kavga_gain.txt"
+        model_params.write(parameter_file, frequency, fits)
+        model = run_model(folder, parameter_file, top="gain_bench")
+        print(f"top_gain_db = {model['top_gain_db']:.4f}")
+        print(f"top_gain_error_db = {model['top_gain_db'] - transistor_top_gain(frequency, gain):.4f}")
+        return
+
     # detector chains and the comparator's flip
     chain_text = simulate(compose(ROOT / "model/chain_sweep.sp", folder, header, netlist))
     rest, levels = model_params.chain_sweep(chain_text)
@@ -111,19 +141,12 @@ def main():
     offset_text = simulate(compose(offset_source, folder, header, netlist, drop=MISMATCH_OFF))
     flip_db = model_params.flip_ratio(offset_text)
 
-    fits, residuals = {}, {}
-    for name, values in (("gain_fit_db", gain), ("phase_fit_deg", phase), ("term_fit_db", term)):
-        solved = [model_params.fit_codes(row) for row in values]
-        fits[name] = [solution for solution, _ in solved]
-        residuals[name] = max(residual for _, residual in solved)
+    fits, residuals = code_fits(gain, phase, term)
     parameter_file = folder / "kavga_params.txt"
     model_params.write(parameter_file, frequency, fits, chains, flip_db, REF_DBM)
 
     model = run_model(folder, parameter_file)
-    centre = int(np.argmin(np.abs(frequency - F_CENTRE)))
-    if abs(frequency[centre] - F_CENTRE) > 1e-6 * F_CENTRE:
-        raise DataError("the .ac has no point at 30 GHz")
-    transistors = float(gain[centre][model_params.TOP])
+    transistors = transistor_top_gain(frequency, gain)
     print(f"top_gain_db = {model['top_gain_db']:.4f}")
     print(f"top_gain_error_db = {model['top_gain_db'] - transistors:.4f}")
     print(f"fit_residual_db = {residuals['gain_fit_db']:.4f}")
@@ -134,6 +157,6 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (BenchError, DataError) as error:
         sys.exit(f"model: {error}")

@@ -5,6 +5,7 @@
 module kavga_model #(
     parameter        PARAMS         = "",
     parameter real   LOOP_OFFSET_DB = 0.0,
+    parameter bit    GAIN_ONLY      = 1'b0,
     parameter real   WAKE_NS        = 30.0
 ) (
     input  real        rf_inp,
@@ -103,8 +104,10 @@ module kavga_model #(
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "kavga_model: can't open %s", path);
         freqs = 0;
-        levels_in = 0;
-        levels_out = 0;
+        if (!GAIN_ONLY) begin
+            levels_in = 0;
+            levels_out = 0;
+        end
         seen = '0;
         while (!$feof(file)) begin
             found = $fscanf(file, "%s %d %d %g\n", name, i, j, value);
@@ -138,9 +141,12 @@ module kavga_model #(
         end
         $fclose(file);
 
-        for (int k = 0; k < NAMES; k++)
+        // a gain-only file holds the code tables and leaves the chains at their design values
+        for (int k = 0; k < (GAIN_ONLY ? 4 : NAMES); k++)
             if (!seen[k]) $fatal(1, "kavga_model: %s lacks %s", path, name_of(k));
-        if (freqs < 2 || levels_in < 3 || levels_out < 3)
+        if (GAIN_ONLY && seen[NAMES-1:4] != '0)
+            $fatal(1, "kavga_model: %s holds chain parameters, which a gain-only model ignores", path);
+        if (freqs < 2 || (!GAIN_ONLY && (levels_in < 3 || levels_out < 3)))
             $fatal(1, "kavga_model: %s: too few frequencies or levels", path);
     endtask
 
@@ -210,8 +216,8 @@ module kavga_model #(
     logic ready = 1'b0;
 
     initial begin
-        if (PARAMS == "") design_values();
-        else read_params(PARAMS);
+        design_values();
+        if (PARAMS != "") read_params(PARAMS);
         if ((chain_in_v[levels_in - 1] < rest_in_v) != (chain_out_v[levels_out - 1] < rest_out_v))
             $fatal(1, "kavga_model: the two detector chains swing in opposite directions");
         threshold_v = excess(chain(1, ref_dbm + flip_db + LOOP_OFFSET_DB - pad_db), chain(0, ref_dbm - tap_db));

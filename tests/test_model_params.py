@@ -132,14 +132,37 @@ def test_flip_ratio_missing_or_garbled_fails(log):
         model_params.flip_ratio(log)
 
 
-def write_parameters(path, top=9.0):
+def write_parameters(path, top=9.0, gain_only=False):
     frequency = np.array([28e9, 30e9, 32e9])
     gains = [top - 1.0, top, top - 2.0]
     fits = {"gain_fit_db": [[gain, *DROPS] for gain in gains], "phase_fit_deg": [[10.0, 0, 0, 0, 0, 1.0]] * 3,
             "term_fit_db": [[0.0] * 6] * 3}
+    if gain_only:
+        model_params.write(path, frequency, fits)
+        return
     rest, table = model_params.chain_sweep(sweep_text())
     chains = model_params.chain_tables(rest, table, -20.0)
     model_params.write(path, frequency, fits, chains, 3.25, -20.0)
+
+
+@pytest.mark.parametrize("top", [9.0, -3.5])
+def test_gain_only_model_reads_the_code_tables(tmp_path, top):
+    path = tmp_path / "kavga_gain.txt"
+    write_parameters(path, top=top, gain_only=True)
+    assert "chain_in_v" not in path.read_text()
+    found = characterise.run_model(tmp_path, path, top="gain_bench")
+    assert found["top_gain_db"] == pytest.approx(top, abs=1e-4)
+
+
+def test_gain_only_model_refuses_chains_or_missing_tables(tmp_path):
+    path = tmp_path / "kavga_params.txt"
+    write_parameters(path)
+    with pytest.raises(characterise.BenchError):
+        characterise.run_model(tmp_path, path, top="gain_bench")
+    write_parameters(path, gain_only=True)
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if not line.startswith("term_fit")))
+    with pytest.raises(characterise.BenchError):
+        characterise.run_model(tmp_path, path, top="gain_bench")
 
 
 def test_model_reads_its_parameters(tmp_path):
