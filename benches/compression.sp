@@ -11,10 +11,10 @@ vcode2 code2 0 0
 vcode1 code1 0 0
 vcode0 code0 0 0
 
-* available power in dbm, 1 db a ns from -22 dbm. The sweep stops at -6 dbm, where the port swings
+* available power in dbm, 2 db a ns from -22 dbm. The sweep stops at -6 dbm, where the port swings
 * 0.11 v a side and an on switch, its gate at vdd, sees at most 1.31 v from gate to channel at tt, within 10 %
 * above the 1.2 v of the sg13_lv devices.
-vlevel level 0 pwl(0 -22 0.95n -22 1n -21 1.95n -21 2n -20 2.95n -20 3n -19 3.95n -19 4n -18 4.95n -18 5n -17 5.95n -17 6n -16 6.95n -16 7n -15 7.95n -15 8n -14 8.95n -14 9n -13 9.95n -13 10n -12 10.95n -12 11n -11 11.95n -11 12n -10 12.95n -10 13n -9 13.95n -9 14n -8 14.95n -8 15n -7 15.95n -7 16n -6 17n -6)
+vlevel level 0 pwl(0 -22 0.95n -22 1n -20 1.95n -20 2n -18 2.95n -18 3n -16 3.95n -16 4n -14 4.95n -14 5n -12 5.95n -12 6n -10 6.95n -10 7n -8 7.95n -8 8n -6 9n -6)
 btone_p emf_p 0 v = 0.5 * sqrt(0.8) * pwr(10, v(level)/20) * sin(2*pi*{f_tone}*time)
 btone_n emf_n 0 v = -0.5 * sqrt(0.8) * pwr(10, v(level)/20) * sin(2*pi*{f_tone}*time)
 rsource_p emf_p rf_inp 50
@@ -30,7 +30,7 @@ xdut rf_inp rf_inn rf_outp rf_outn vdd 0 clk code4 code3 code2 code1 code0 cmp_o
 option method=trap
 save v(rf_outp) v(rf_outn) v(emf_p) v(emf_n)
 * trapezoidal at 0.5 ps, the setting that tran_check holds to 0.05 db of .ac at every corner
-tran 0.5p 17n 0 0.5p
+tran 0.5p 9n 0 0.5p
 
 let output = v(rf_outp) - v(rf_outn)
 let source = v(emf_p) - v(emf_n)
@@ -40,9 +40,9 @@ let source_sine = source * sin(2*pi*30e9*time)
 let source_cosine = source * cos(2*pi*30e9*time)
 
 * gain of each step over its last 18 periods
-let gain = vector(17)
-let power = vector(17)
-foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+let gain = vector(9)
+let power = vector(9)
+foreach step 0 1 2 3 4 5 6 7 8
   let t_start = $step * 1n + 0.35n
   let t_stop = t_start + 0.6n
   meas tran os integ output_sine from=$&t_start to=$&t_stop
@@ -50,24 +50,24 @@ foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   meas tran ss integ source_sine from=$&t_start to=$&t_stop
   meas tran sc integ source_cosine from=$&t_start to=$&t_stop
   let gain[$step] = 20 * log10(2 * sqrt(os^2 + oc^2) / sqrt(ss^2 + sc^2))
-  let power[$step] = -22 + $step
+  let power[$step] = -22 + 2 * $step
 end
 print gain
 
 * first step 1 db below the small-signal gain, interpolated in db
 let target = gain[0] - 1
 let found = 0
-foreach step 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+foreach step 1 2 3 4 5 6 7 8
   if found = 0
     if gain[$step] < target
       let below = $step - 1
-      let p1db_dbm = power[below] + (gain[below] - target) / (gain[below] - gain[$step])
+      let p1db_dbm = power[below] + 2 * (gain[below] - target) / (gain[below] - gain[$step])
       let found = 1
     end
   end
 end
 * without a 1 db point below the rating there is no p1db to print, only the compression reached
-let compression_db = gain[0] - gain[16]
+let compression_db = gain[0] - gain[8]
 print compression_db
 if found = 1
   print p1db_dbm

@@ -26,6 +26,8 @@ btemperature celsius 0 v = temper
 rtemperature celsius 0 1k
 
 .control
+* klu breaks .noise, so this deck alone goes back to the default solver
+option sparse
 op
 let t_run = v(celsius) + 273.15
 noise v(rf_outp, rf_outn) vsignal lin 3 29.9g 30.1g 1
