@@ -24,7 +24,7 @@ C {lab_pin.sym} 1050 -290 0 0 {name=p8 lab=fn}
 C {sg13g2_pr/rppd.sym} -300 -140 0 0 {name=R1 w=0.5e-6 l=15.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 -170 0 0 {name=p9 lab=wake}
 C {lab_pin.sym} -300 -110 0 0 {name=p10 lab=fp}
-T {8k from wake, which takes the base to vss asleep; little load on the port} -260 -150 0 0 0.2 0.2 {}
+T {8k from wake; little load on the port} -260 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 150 -140 0 0 {name=R2 w=0.5e-6 l=15.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 150 -170 0 0 {name=p11 lab=wake}
 C {lab_pin.sym} 150 -110 0 0 {name=p12 lab=fn}
@@ -163,7 +163,7 @@ C {lab_pin.sym} -300 2250 0 0 {name=p98 lab=vss}
 C {capa.sym} 150 2220 0 0 {name=C13 m=1 value=4f}
 C {lab_pin.sym} 150 2190 0 0 {name=p99 lab=outn}
 C {lab_pin.sym} 150 2250 0 0 {name=p100 lab=vss}
-T {sleep, with the base feeds at vss. The tail mirror keeps running, because its 1.35 pF of gates would slow the wake} -300 2440 0 0 0.2 0.2 {}
+T {sleep. The tail mirror keeps running, because its 1.35 pF of gates would slow the wake} -300 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 2520 0 0 {name=M6 l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 2490 0 0 {name=s1 lab=vdd}
 C {lab_pin.sym} -320 2520 0 0 {name=s2 lab=sense_en}
@@ -180,30 +180,37 @@ C {lab_pin.sym} 580 2520 0 0 {name=s10 lab=sleep}
 C {lab_pin.sym} 620 2550 0 0 {name=s11 lab=wake}
 C {lab_pin.sym} 620 2520 0 0 {name=s12 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1050 2520 0 0 {name=M9 l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {asleep the base feeds rest at nb, about 0.4 V, because an npn13G2 at zero vbe gives the model's self-heating a nan} 1090 2510 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1070 2490 0 0 {name=s13 lab=wake}
 C {lab_pin.sym} 1030 2520 0 0 {name=s14 lab=sleep}
-C {lab_pin.sym} 1070 2550 0 0 {name=s15 lab=vss}
+C {lab_pin.sym} 1070 2550 0 0 {name=s15 lab=nb}
 C {lab_pin.sym} 1070 2520 0 0 {name=s16 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -300 2700 0 0 {name=C14 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 2670 0 0 {name=s17 lab=wake}
 C {lab_pin.sym} -300 2730 0 0 {name=s18 lab=vss}
 T {150f, rf ground at the top of the base feeds} -260 2690 0 0 0.2 0.2 {}
 T {awake load, so that the ports see one load in both modes} -300 2880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -300 2960 0 0 {name=C15 model=cap_cmim w=1.3e-6 l=1.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 2960 0 0 {name=C15 model=cap_cmim w=1.2e-6 l=1.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 2930 0 0 {name=s19 lab=fp}
 C {lab_pin.sym} -300 2990 0 0 {name=s20 lab=cp}
-T {about 2.5f. With the switch's 4k it loads the base awake as the sleeping follower does, and its loss keeps the input resistance positive} -260 2950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 150 2960 0 0 {name=C16 model=cap_cmim w=1.3e-6 l=1.3e-6 m=1 spiceprefix=X}
+T {about 2.2f. With the switch's 1.2k it loads the base awake as the sleeping follower does, and its loss keeps the input resistance positive} -260 2950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 150 2960 0 0 {name=C16 model=cap_cmim w=1.2e-6 l=1.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 150 2930 0 0 {name=s21 lab=fn}
 C {lab_pin.sym} 150 2990 0 0 {name=s22 lab=cn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2960 0 0 {name=M10 l=0.13e-6 w=0.15e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2960 0 0 {name=M10 l=0.13e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 2930 0 0 {name=s23 lab=cp}
 C {lab_pin.sym} 580 2960 0 0 {name=s24 lab=wake}
 C {lab_pin.sym} 620 2990 0 0 {name=s25 lab=vss}
 C {lab_pin.sym} 620 2960 0 0 {name=s26 lab=vss}
-T {narrowest, so that little capacitance stays asleep} 640 2950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1050 2960 0 0 {name=M11 l=0.13e-6 w=0.15e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {narrow, so that little capacitance stays asleep} 640 2950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 2960 0 0 {name=M11 l=0.13e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1070 2930 0 0 {name=s27 lab=cn}
 C {lab_pin.sym} 1030 2960 0 0 {name=s28 lab=wake}
 C {lab_pin.sym} 1070 2990 0 0 {name=s29 lab=vss}
 C {lab_pin.sym} 1070 2960 0 0 {name=s30 lab=vss}
+C {capa.sym} 600 2220 0 0 {name=C17 m=1 value=0.2f}
+C {lab_pin.sym} 600 2190 0 0 {name=s31 lab=cp}
+C {lab_pin.sym} 600 2250 0 0 {name=s32 lab=vss}
+C {capa.sym} 1050 2220 0 0 {name=C18 m=1 value=0.2f}
+C {lab_pin.sym} 1050 2190 0 0 {name=s33 lab=cn}
+C {lab_pin.sym} 1050 2250 0 0 {name=s34 lab=vss}
