@@ -23,7 +23,7 @@ rterm_ip rf_inp 0 50
 rterm_in rf_inn 0 50
 
 * output port at the nominal flip ratio of the two chains, block_det balance_db at tt, as in offset
-.param balance_db = 2.75
+.param balance_db = 2.71
 bsource_op emf_op 0 v = pwr(10, {balance_db}/20) * v(env) * sin(2*pi*30e9*time)
 bsource_on emf_on 0 v = -pwr(10, {balance_db}/20) * v(env) * sin(2*pi*30e9*time)
 rsource_op emf_op rf_outp 50

@@ -6,7 +6,7 @@ loop offset from the ports to cmp_out, one mismatch sample
 * holds are fitted with a parabola instead of being interpolated in power.
 .param emf_in = 44.72m
 * nominal flip ratio of the two chains, block_det balance_db at tt
-.param balance_db = 2.75
+.param balance_db = 2.71
 .param span_db = 1.5
 .csparam balance = {balance_db}
 .csparam span = {span_db}

@@ -30,13 +30,13 @@ C {lab_pin.sym} 150 -170 0 0 {name=p11 lab=wake}
 C {lab_pin.sym} 150 -110 0 0 {name=p12 lab=fn}
 C {sg13g2_pr/npn13G2.sym} 600 -140 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 -170 0 0 {name=p13 lab=vdd}
-C {lab_pin.sym} 580 -140 0 0 {name=p14 lab=fp}
+C {lab_pin.sym} 580 -140 0 0 {name=p14 lab=qp}
 C {lab_pin.sym} 620 -110 0 0 {name=p15 lab=sp}
 C {lab_pin.sym} 620 -140 0 0 {name=p16 lab=vss}
 T {one unit, about 2 fF from base to collector} 640 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1050 -140 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1070 -170 0 0 {name=p17 lab=vdd}
-C {lab_pin.sym} 1030 -140 0 0 {name=p18 lab=fn}
+C {lab_pin.sym} 1030 -140 0 0 {name=p18 lab=qn}
 C {lab_pin.sym} 1070 -110 0 0 {name=p19 lab=sn}
 C {lab_pin.sym} 1070 -140 0 0 {name=p20 lab=vss}
 C {sg13g2_pr/rppd.sym} -300 40 0 0 {name=R14 w=1e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -214,3 +214,10 @@ C {lab_pin.sym} 600 2250 0 0 {name=s32 lab=vss}
 C {capa.sym} 1050 2220 0 0 {name=C18 m=1 value=0.2f}
 C {lab_pin.sym} 1050 2190 0 0 {name=s33 lab=cn}
 C {lab_pin.sym} 1050 2250 0 0 {name=s34 lab=vss}
+C {sg13g2_pr/rppd.sym} 1500 -140 0 0 {name=R16 w=2e-6 l=0.645e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 -170 0 0 {name=s35 lab=fp}
+C {lab_pin.sym} 1500 -110 0 0 {name=s36 lab=qp}
+T {120, base stopper, holds the buffer's mu above 1 near 65 GHz at the cold and slow-MOS corners} 1540 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1950 -140 0 0 {name=R17 w=2e-6 l=0.645e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1950 -170 0 0 {name=s37 lab=fn}
+C {lab_pin.sym} 1950 -110 0 0 {name=s38 lab=qn}
