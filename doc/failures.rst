@@ -147,6 +147,9 @@ Matched amplifier input
 Top-code gain floor
    The two corners of the whole corner space below 5 dB of top-code gain (ss and sf MOS, 95 C, 1.14 V, wcs rppd, bcs cmim, wcs npn13G2) were tried with the parts outside the drawn core (``sparam`` at three of the worst corners). The base coils at 110 and 130 pH gave 4.28 and 4.80 dB against 4.83 dB at 120 pH, the collector coils at 185 and 215 pH 4.82 and 4.81 dB against 4.83 dB at 200 pH, and 5 % more amplifier current (a mirror of 210 units) 4.90 dB. The landed coils sit at the gain optimum. The floor was set by the pair's collector voltage instead: the 25 ohm rppd that feeds the collector centre tap dropped 0.25 V, and at 1.14 V and 95 C the gain still rose with the collector voltage. At 8 ohm the same corners gave 5.12 dB, the phase spread at its worst corner fell from 6.11 to 5.85 degrees, and the common-mode mu stayed at 1.086 or more (``sparam`` at six corners, ss_hot_low and ff_cold families).
 
+Phase spread after the buffer's stopper
+   The 120 ohm base stopper that made each det_buf follower stable (commit 8dd3240) moved the phase spread at the mos_slow_hbt_fast crossing from 5.73 to 6.02 degrees (``sparam``, extracted core), over the 6 degree row, and the clean-clone CI run of that commit failed on it. The spread there is the 8 dB section's lead in its attenuating state (code 15, +1.74 degrees against code 31) plus the lag of the four lower sections (code 16, -4.28 degrees). A smaller stopper (80 and 60 ohm, with the 8 dB arms' cmim at 7.6 um) left the spread at 5.79 degrees and lowered the buffer's input resistance to 24 and 18 ohm, so the stopper stayed. The 8 dB section's shunt-arm cmim, which cancels the lead of its bypass, went from 7.0 to 7.6 um: 6.48, 5.79, 5.81 and 6.05 degrees at 6.4, 7.6, 8.2 and 8.8 um at that crossing, with the input match 0.05 dB worse at 7.6 um. Larger cmim in the 1 dB and 0.5 dB arms, which would cut the lower sections' lag, did not fit the drawn arm columns (the extracted core lost its path at 18 and 22 um) and were not pursued.
+
 Budgets still open
 ------------------
 

@@ -134,8 +134,8 @@ set arm_low 3.4
 # shunt arms from the port: name, kind, rppd units in series, cmim side, switch finger
 # width, fingers, gate rhigh length, side of the column that faces the arm's node
 set arms {
-    a8i pi   1 7.0  2.3   2 5.3  -1
-    a8o pi   1 7.0  2.3   2 5.3   1
+    a8i pi   1 7.6  2.3   2 5.3  -1
+    a8o pi   1 7.6  2.3   2 5.3   1
     a4i pi   2 4.2  1.36  2 9.0  -1
     a4o pi   2 4.2  1.36  2 9.0   1
     a2i pi   4 2.2  3.425 2 5.1  -1

@@ -29,15 +29,15 @@ C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R4 w=3.0e-6 l=0.645e-6 model=rppd body=vs
 T {shunt arm, one unit} 620 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 -30 0 0 {name=l9 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 600 30 0 0 {name=l10 sig_type=std_logic lab=inap}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C5 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
-T {cancels the lead of the bypass off-capacitance and its strip coupling} 820 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C5 model=cap_cmim w=7.6e-6 l=7.6e-6 m=1 spiceprefix=X}
+T {7.6 um: cancels the lead of the bypass off-capacitance and its strip coupling; 7.0 um left 6.02 degrees of spread at ss -40 C with a bcs npn13G2} 820 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -30 0 0 {name=l11 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 800 30 0 0 {name=l12 sig_type=std_logic lab=inap}
 C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=R6 w=3.0e-6 l=0.645e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {shunt arm, one unit} 1020 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 -30 0 0 {name=l13 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1000 30 0 0 {name=l14 sig_type=std_logic lab=outap}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C7 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C7 model=cap_cmim w=7.6e-6 l=7.6e-6 m=1 spiceprefix=X}
 T {as C5} 1220 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 -30 0 0 {name=l15 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1200 30 0 0 {name=l16 sig_type=std_logic lab=outap}
@@ -63,7 +63,7 @@ C {sg13g2_pr/rppd.sym} 800 200 0 0 {name=R13 w=3.0e-6 l=0.645e-6 model=rppd body
 T {as R4} 820 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 170 0 0 {name=l29 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 800 230 0 0 {name=l30 sig_type=std_logic lab=inan}
-C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=C14 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=C14 model=cap_cmim w=7.6e-6 l=7.6e-6 m=1 spiceprefix=X}
 T {as C5} 1020 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 170 0 0 {name=l31 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1000 230 0 0 {name=l32 sig_type=std_logic lab=inan}
@@ -71,7 +71,7 @@ C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=R15 w=3.0e-6 l=0.645e-6 model=rppd bod
 T {as R6} 1220 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 170 0 0 {name=l33 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1200 230 0 0 {name=l34 sig_type=std_logic lab=outan}
-C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=C16 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=C16 model=cap_cmim w=7.6e-6 l=7.6e-6 m=1 spiceprefix=X}
 T {as C5} 1420 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 170 0 0 {name=l35 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1400 230 0 0 {name=l36 sig_type=std_logic lab=outan}
