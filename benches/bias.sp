@@ -12,11 +12,11 @@ rinn inn 0 50
 routp outp 0 50
 routn outn 0 50
 
-* one sensing unit on vbp, drain 0.5 V below vdd
+* one sensing unit on vbp, drain 0.5 V below vdd; the post step fails unless it is the vbp diode's size
 vunit unit 0 {vdd-0.5}
 xunit unit vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
 
-* replica of the core resistor R1 (keep its w and l equal to R1)
+* replica of the core resistor R1; the post step fails unless its w and l are R1's
 ireplica 0 replica 10u
 xreplica replica 0 0 rppd w=1u l=10.45u b=0 m=1
 btemp celsius 0 v=temper
@@ -32,16 +32,9 @@ let vbp_unit_ua = i(vunit)*1e6
 let r_core = v(replica)/10e-6
 let kelvin = v(celsius) + 273.15
 
-* T/R law: the reference holds 200 core units and the sensing unit 4, against 8 in a core branch.
-* nf = 1.018 is the forward emission coefficient of the kit's npn13G2 at 27 C.
-let vt = 1.380649e-23*kelvin/1.602176634e-19
-let unit_law_ua = 1.018*vt*ln(8)/r_core/8*1e6
-let amp_law_ua = 200*unit_law_ua
-let ref_error_pct = (amp_ref_ua/amp_law_ua - 1)*100
-let vbp_law_ua = 4*unit_law_ua
-let vbp_error_pct = (vbp_unit_ua/vbp_law_ua - 1)*100
+* the T/R law and its ratios from the design's netlist are the post step's (meas/bias.py)
 let ref_headroom_v = v(vdd) - v(bias)
-print amp_ref_ua amp_law_ua ref_error_pct vbp_unit_ua vbp_error_pct ref_headroom_v
+print amp_ref_ua vbp_unit_ua r_core kelvin ref_headroom_v
 
 * step response of the core loop
 let vgate_start = v(xbias.vpc) - 0.03
