@@ -82,7 +82,7 @@ MODEL_SOURCES := model/records.sv model/kavga_model.sv rtl/kavga_ctrl.sv
 records: build
 	rm -rf $(RECORDS)
 	mkdir -p $(RECORDS)
-	signoff sim signoff/kavga.toml model --corner $(CORNER) --out $(RECORDS)/run | tee $(RECORDS).figures
+	signoff sim benches/model.toml model --corner $(CORNER) --out $(RECORDS)/run | tee $(RECORDS).figures
 	iverilog -g2012 -o $(RECORDS)/records.vvp \
 	  -Precords.PARAMS='"$(CURDIR)/$(RECORDS)/run/spec/model/$(CORNER)/kavga_params.txt"' $(MODEL_SOURCES)
 	vvp -n $(RECORDS)/records.vvp > $(RECORDS)/records.txt

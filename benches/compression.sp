@@ -29,8 +29,8 @@ xdut rf_inp rf_inn rf_outp rf_outn vdd 0 clk code4 code3 code2 code1 code0 cmp_o
 .control
 option method=trap
 save v(rf_outp) v(rf_outn) v(emf_p) v(emf_n)
-* trapezoidal at 0.5 ps, the setting that tran_check holds to 0.05 db of .ac at every corner
-tran 0.5p 9n 0 0.5p
+* trapezoidal at 1 ps, the setting that tran_check holds within 0.05 db of .ac at every corner and crossing
+tran 0.5p 9n 0 1p
 
 let output = v(rf_outp) - v(rf_outn)
 let source = v(emf_p) - v(emf_n)

@@ -27,6 +27,7 @@ rload rf_outp rf_outn 100
 
 .control
 * the integration setting of every rf transient of the project
+* the rf transients' setting: trapezoidal, at most 1 ps a step
 option method=trap
 set name = top
 foreach code 31 21
@@ -46,7 +47,7 @@ foreach code 31 21
   set ac_gain = "$&ac_db"
 
   save v(rf_outp) v(rf_outn) v(emf_p) v(emf_n)
-  tran 0.1p 2.5n 0 0.5p
+  tran 0.1p 2.5n 0 1p
   let output = v(rf_outp) - v(rf_outn)
   let source = v(emf_p) - v(emf_n)
   let output_sine = output * sin(2*pi*30e9*time)

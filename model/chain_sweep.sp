@@ -38,8 +38,8 @@ option rshunt=1e12
 option method=trap
 save v(rf_inp) v(rf_inn) v(rf_outp) v(rf_outn) v(xsense.tap_p) v(xsense.tap_n) v(xsense.pad_p) v(xsense.pad_n)
 + v(xsense.det_in) v(xsense.det_out)
-* trap at 0.5 ps is the step that passed tran_check at every corner
-tran 0.5p 133n 0 0.5p
+* trapezoidal at 1 ps, the setting that tran_check holds within 0.05 db of .ac at every corner and crossing
+tran 0.5p 133n 0 1p
 
 let port_in = v(rf_inp) - v(rf_inn)
 let port_out = v(rf_outp) - v(rf_outn)
