@@ -15,11 +15,11 @@ C {opin.sym} -600 -20 0 0 {name=pin7 lab=tapn}
 C {iopin.sym} -600 20 0 0 {name=pin8 lab=vss}
 C {ipin.sym} -600 60 0 0 {name=pin9 lab=bn4}
 T {output pad} -300 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -300 -320 0 0 {name=R1 w=4e-6 l=3.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 -320 0 0 {name=R1 w=4e-6 l=4.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 -350 0 0 {name=p1 lab=rf_outp}
 C {lab_pin.sym} -300 -290 0 0 {name=p2 lab=padp}
 T {its length trims the balance} -260 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 150 -320 0 0 {name=R2 w=4e-6 l=3.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 150 -320 0 0 {name=R2 w=4e-6 l=4.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 150 -350 0 0 {name=p3 lab=rf_outn}
 C {lab_pin.sym} 150 -290 0 0 {name=p4 lab=padn}
 C {sg13g2_pr/rppd.sym} 600 -320 0 0 {name=R3 w=2e-6 l=6.36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
