@@ -94,7 +94,7 @@ plots:
 	  --records build/records/tt/records.txt --parameters build/records/tt/run/spec/model/tt/kavga_params.txt \
 	  --records-run "$(RECORDS_RUN)"
 
-BLOCKS := att:block_att att:block_att_cells amp:block_amp sense:block_cmp
+BLOCKS := att:block_att att:block_att_cells amp:block_amp sense:block_cmp sense:block_det sense:block_det_mu
 
 blocks: build
 	@for item in $(BLOCKS); do \

@@ -36,6 +36,8 @@ ratt_source_n att_emf_n att_inn 50
 ratt_load att_outp att_outn 100
 
 .control
+* KLU found no operating point at 2 to 6 of the 160 corners, with and without a 1 Tohm shunt
+option sparse
 setplot const
 let loop = vector(32)
 set worst_shift = 0

@@ -61,8 +61,9 @@ reset
 
 option method=trap
 save v(rf_inp) v(rf_inn) v(rf_outp) v(rf_outn) v(xsense.pre_p) v(xsense.pre_n) v(cmp_out)
-* trapezoidal at 1 ps, the setting that tran_check holds within 0.05 db of .ac at every corner and crossing
-tran 0.5p 42n 0 1p
+* trapezoidal at 0.5 ps: at 1 ps, which tran_check holds for the channel's gain, the latch's threshold
+* and the offset of a sample moved by 0.13 db
+tran 0.5p 42n 0 0.5p
 
 * port ratio against the source ratio, at the low hold
 let port_in = v(rf_inp) - v(rf_inn)

@@ -4,7 +4,7 @@ kavga
 Self-levelling Ka-band variable-gain stage, IHP SG13G2
 ------------------------------------------------------
 
-kavga is the variable-gain stage of one receive channel of a Ka-band phased-array beamformer. A 5-bit differential resistive attenuator in 0.5 dB steps drives a fixed-gain npn13G2 common-emitter pair. At start-up a binary-search controller sets the attenuator so that the channel gain at 30 GHz is 3 dB, by comparing two matched square-law detectors, one at the input port and one behind a resistive pad at the output port. The IP runs from 1.14 to 1.26 V over -40 to 95 C with 100 ohm differential ports, and takes 17.2 mW at 1.2 V and 27 C.
+kavga is the variable-gain stage of one receive channel of a Ka-band phased-array beamformer. A 5-bit differential resistive attenuator in 0.5 dB steps drives a fixed-gain npn13G2 common-emitter pair. At start-up a binary-search controller sets the attenuator so that the channel gain at 30 GHz is 3 dB, by comparing two matched square-law detectors, one at the input port and one behind a resistive pad at the output port. The IP runs from 1.14 to 1.26 V over -40 to 95 C with 100 ohm differential ports, and takes 17.5 mW at 1.2 V and 27 C while it calibrates and 13.0 mW in mission mode, with its sensing chain asleep.
 
 .. code-block:: text
 
@@ -103,14 +103,14 @@ Operation
 
 Code bit i set to 1 switches attenuator section i out, so code 31 is the top gain and code 0 is 15.5 dB below it. With cal_en at 0 the attenuator follows code_in, two clock edges after cal_en falls.
 
-A calibration starts on the first clock edge after reset release with cal_en at 1, or on a rising cal_en. The controller raises tone_en and writes code 10000. Each bit takes two clock cycles. The comparator decides on the falling edge 1.5 cycles after each write, and cmp_out is 1 when the output detector sees more than the input detector, that is when the gain is above balance. A decision of 1 clears the trial bit, and the decision is written together with the next trial bit on the following rising edge. The fifth decision is written together with cal_done = 1 and tone_en = 0, 13 rising edges after rst_n rises.
+A calibration starts on the first active clock edge after reset release with cal_en at 1, or on a rising cal_en. The controller raises tone_en and its internal sense_en, which wakes the sensing chain (the detector buffers, the detectors, the preamplifier and the latch), and writes code 10000 two edges later, so the first decision has 35 ns of settling. Each bit takes two clock cycles. The comparator decides on the falling edge 1.5 cycles after each write, and cmp_out is 1 when the output detector sees more than the input detector, that is when the gain is above balance. A decision of 1 clears the trial bit, and the decision is written together with the next trial bit on the following rising edge. The fifth decision is written together with cal_done = 1, tone_en = 0 and sense_en = 0, 15 rising edges after rst_n rises. In mission mode the sensing chain sleeps, and its loads on rf_in and rf_out are the same as awake, so the gain moves by at most 0.012 dB when it falls asleep (``balance`` sleep_shift_db at the five corners, extracted core).
 
-The detectors compare port voltages, so the loop holds V(rf_out)/V(rf_in) at the pad's ratio. The transducer gain that the specification sets is that ratio times \|1 + Sdd11\| at the settled code, so the input match at the settled code enters the calibrated gain directly. det_pad's ratio is trimmed for the typical settled code.
+The detectors compare port voltages, so the loop holds V(rf_out)/V(rf_in) at the pad's ratio. The transducer gain that the specification sets is that ratio times \|1 + Sdd11\| at the settled code, so the input match at the settled code enters the calibrated gain directly. det_pad's ratio is trimmed over the kit's whole corner space, and a leg switched by bn4 lowers it while the 8 dB section attenuates, because the port then faces that section's shunt arms.
 
 Results
 -------
 
-The table is the one that ``signoff run signoff/kavga.toml`` wrote in the CI run of commit 71a79df, made from a clean clone on 2026-12-20 (``build/signoff/kavga/spec/table.md``). The View column says what was simulated: the extracted core is vga_core extracted from its layout with capacitance only, together with the blocks outside it as schematics. signoff's own status column reads "on the schematic" for every analog row, although the logs of those runs carry the extracted net names of vga_core, so the word is left out here. The loop offset and the detector settling are simulated on the sensing blocks alone, which are all schematics.
+The tables of this section and of the calibration at each corner are from the design of commit 71a79df, before the sensing chain slept, the pad gained its bit-4 leg and the sweep over the kit's whole corner space. The figures of the current design, from its own CI run, are in the README, and the sweep's in the README's Whole corner space. The table is the one that ``signoff run signoff/kavga.toml`` wrote in the CI run of commit 71a79df, made from a clean clone on 2026-12-20 (``build/signoff/kavga/spec/table.md``). The View column says what was simulated: the extracted core is vga_core extracted from its layout with capacitance only, together with the blocks outside it as schematics. signoff's own status column reads "on the schematic" for every analog row, although the logs of those runs carry the extracted net names of vga_core, so the word is left out here. The loop offset and the detector settling are simulated on the sensing blocks alone, which are all schematics.
 
 .. list-table::
    :header-rows: 1

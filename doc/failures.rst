@@ -147,8 +147,25 @@ Matched amplifier input
 Top-code gain floor
    The two corners of the whole corner space below 5 dB of top-code gain (ss and sf MOS, 95 C, 1.14 V, wcs rppd, bcs cmim, wcs npn13G2) were tried with the parts outside the drawn core (``sparam`` at three of the worst corners). The base coils at 110 and 130 pH gave 4.28 and 4.80 dB against 4.83 dB at 120 pH, the collector coils at 185 and 215 pH 4.82 and 4.81 dB against 4.83 dB at 200 pH, and 5 % more amplifier current (a mirror of 210 units) 4.90 dB. The landed coils sit at the gain optimum. The floor was set by the pair's collector voltage instead: the 25 ohm rppd that feeds the collector centre tap dropped 0.25 V, and at 1.14 V and 95 C the gain still rose with the collector voltage. At 8 ohm the same corners gave 5.12 dB, the phase spread at its worst corner fell from 6.11 to 5.85 degrees, and the common-mode mu stayed at 1.086 or more (``sparam`` at six corners, ss_hot_low and ff_cold families).
 
+Loop tracking
+   The loop compares the output detector, behind the rppd pad, with the input detector, behind the tap, so the balance follows whatever the pad and tap follow and nothing else. Over the whole corner space the port term 20 log\|1+Sdd11\| at the settled code moves with the rppd corner, the temperature, the supply and the 8 dB section's state, and the loop's step at the 23 to 24 carry runs to 1.1 dB where S21 steps 0.65 to 0.78 dB (95 C, 1.26 V, wcs rppd, wcs npn13G2). Attempts, each on the extracted core:
+
+   - a replica of the 8 dB bypass in the input tap, switched by bit 4: a worst predicted error of 0.45 dB, but the tap's loss cost the input chain 0.7 to 0.8 dB of drive, which the loop offset cannot pay;
+   - a tap of rsil and rhigh in series against an rppd shunt, which follows rppd against elements that do not: 0.38 dB worst on 32 of the corners but 11 misses on all 160, because it does not follow the supply;
+   - a state leg in the output pad, an rppd leg switched by bn4 through a 3 um switch (commit f4ff5dd): it moved the balance at the 15 to 16 carry by only about 0.1 dB at -40 C and nothing at ss_hot, and its open switch's capacitance loads the pad in both states (with the stronger leg below, the balance rose 0.55 dB at a corner whose settled code keeps the leg open);
+   - that leg made stronger (a 3 um leg with a 6 um or a 3 um switch), retrimmed on 26 of the worst corners: 0 and 1 misses there, but the top-code gain fell to 4.963 dB at ss, 95 C, 1.14 V, wcs rppd, bcs cmim, wcs npn13G2 (``sparam``), below the locked 5 dB, because the shorter series rppd and the larger open switch load rf_out;
+   - the landed leg with the series rppd retrimmed from 3.8 to 4.1 um, for the sleeping sensing chain's heavier port loads: ``make sweep`` of commit fde059d puts 11 of the 160 corners outside +-0.5 dB (-0.620 to +0.575 dB), all at -40 C with rppd and cmim at opposite corners, against 31 before the retrim and 14 on the landed design.
+
+   A uniform retrim cannot close the rest: at ss_cold the loop crosses from code 22 (-0.06 dB) to 23 (+0.45 dB) at 0.205 dB of shift, and the hot high-supply family with wcs rppd and a wcs npn13G2 leaves code 23 (-0.74 dB) only at 0.24 dB. The rows balance_error at the sweep's corners, port_tracking and balance_residue stay on the pending list.
+
 Phase spread after the buffer's stopper
    The 120 ohm base stopper that made each det_buf follower stable (commit 8dd3240) moved the phase spread at the mos_slow_hbt_fast crossing from 5.73 to 6.02 degrees (``sparam``, extracted core), over the 6 degree row, and the clean-clone CI run of that commit failed on it. The spread there is the 8 dB section's lead in its attenuating state (code 15, +1.74 degrees against code 31) plus the lag of the four lower sections (code 16, -4.28 degrees). A smaller stopper (80 and 60 ohm, with the 8 dB arms' cmim at 7.6 um) left the spread at 5.79 degrees and lowered the buffer's input resistance to 24 and 18 ohm, so the stopper stayed. The 8 dB section's shunt-arm cmim, which cancels the lead of its bypass, went from 7.0 to 7.6 um: 6.48, 5.79, 5.81 and 6.05 degrees at 6.4, 7.6, 8.2 and 8.8 um at that crossing, with the input match 0.05 dB worse at 7.6 um. Larger cmim in the 1 dB and 0.5 dB arms, which would cut the lower sections' lag, did not fit the drawn arm columns (the extracted core lost its path at 18 and 22 um) and were not pursued.
+
+KLU and the operating point
+   With KLU as the solver, the balance testbench found no operating point at 2 of the 160 corners of the sweep (ff MOS, 95 C, 1.14 V, wcs rppd, bcs npn13G2, either cmim): the first iteration returned NaN into the npn13G2's temperature limiting. KLU with 1 Tohm from every node to ground (``rshunt``) converged there, to the same figures as the default solver (balance_error_db 0.37343 dB both ways at the first), but failed at 6 others (sf and fs MOS, 95 C, 1.26 V). The balance testbench, which solves 64 operating points with the sensing chain awake and asleep, therefore uses the default solver, as every sweep before KLU did without a failure. The other testbenches keep KLU and no shunt.
+
+Integration step and CPU time
+   The calibration testbench at tt with trapezoidal integration at 0.5 ps did not finish within its 60-minute limit (47 CPU-minutes, beside seven other simulations). A 3 ns run with ``rusage`` gave 9.5 ms a time point, 64 % of it in device evaluation, and 10 ns took 136 CPU-seconds with KLU and 148 with the default solver, so the solver was not the cost. At 1 ps ``tran_check`` read +0.018 and +0.009 dB against .ac at ff_cold (top code and code 21) and -0.015 and -0.017 dB at passive_fast_device_slow, against +0.003, +0.001, -0.004 and -0.005 dB at 0.5 ps, all within its 0.05 dB rows, so the RF transients of the channel now step at most 1 ps and ``tran_check`` holds that setting at every corner and crossing. The offset testbench stays at 0.5 ps: at 1 ps one sample at tt read -0.340 dB where 0.5 ps read -0.472 dB, with the preamplifier output at the latch's flip 9 mV apart (-1.0 against -10.3 mV). On the first build 0.7 ps had read 0.054 dB low at ff_cold and 0.5 ps 0.029 dB (see Transient gain against S-parameters above); the landed channel's match and gain moved since. The detector testbench also lost its two last holds, which printed a slope that no row or document used, and CI runs the model's gain path alone, from the same .ac as the whole model (``benches/model.toml`` keeps the whole model for ``make records``).
 
 Budgets still open
 ------------------

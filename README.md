@@ -42,7 +42,20 @@ The locked corners are tt, ss at 1.14 V and ff at 1.26 V, each of the last two a
 | passive_fast_device_slow | ss | 1.2 V, 27 C | bcs | bcs | wcs |
 | fast_hot_low | ff | 1.14 V, 95 C | bcs | bcs | bcs |
 
-Every row of that configuration passed in the CI run. Before the last changes the crossings found three misses, which were mended: the phase spread at mos_slow_hbt_fast (6.36 degrees, fixed in the 1 dB arm), the predicted balance at fast_hot_low and mos_slow_hbt_fast (+0.74 and +0.54 dB, fixed by the pad trim), and the input match at rhigh_clow, mos_slow_hbt_fast and passive_fast_device_slow (-6.96 to -6.99 dB, fixed by the narrower 8 dB bypass). The bias bench could not run there at first, because the amplifier had moved into vga_core, and it now loads the bias with the drawn core.
+## Whole corner space
+
+The kit's MOS, rppd, cmim and npn13G2 corners are independent, so `make sweep` runs `balance` and `sparam` on the extracted core at all 160 combinations of MOS corner (tt, ss, ff, sf, fs), rppd, cmim and npn13G2 corner (bcs, wcs), temperature (-40, 95 C) and supply (1.14, 1.26 V), and writes their table and worst corners. `python3 -m meas.sweep worst` then writes the 8 worst corners of the predicted calibration error to `benches/sweep_balance_corners.toml` and the 8 worst of the top-code gain, the phase spread and the input match to `benches/sweep_rf_corners.toml`, which `signoff/sweep_balance.toml` and `signoff/sweep_rf.toml` run in CI. The sweep of commit fde059d gave:
+
+| Figure | Over the 160 corners | Limit |
+|---|---|---|
+| Top-code gain, 28 to 32 GHz | 5.014 to 11.099 dB | at least 5 dB |
+| Lowest-code gain at 30 GHz | -9.067 to -2.823 dB | at most 1 dB |
+| Phase spread across codes at 30 GHz | 1.918 to 5.781 degrees | at most 6 degrees |
+| Input return loss, every code | -8.157 to -7.209 dB | at most -7 dB |
+| Rollett mu, differential and common mode | 1.090 and more | at least 1 |
+| Predicted calibration error (balance) | -0.620 to +0.575 dB, 11 corners outside | within 0.5 dB (project row) |
+
+The locked RF rows hold at every corner. The predicted calibration misses +-0.5 dB at 11 corners, all at -40 C and with rppd and cmim at opposite corners: at 1.26 V with bcs rppd, wcs cmim and a bcs npn13G2 the search settles on code 13 at -0.59 to -0.62 dB, at 1.14 V with wcs rppd, bcs cmim and a bcs npn13G2 on code 18 at +0.51 to +0.58 dB, and at one more corner on code 23 at +0.51 dB, and the project's rows on the loop, the range and the margins stay in `signoff/pending`. `doc/failures.rst` records the attempts.
 
 ## Power-up
 
@@ -68,10 +81,11 @@ vga_core holds the attenuator and the amplifier pair, 168 by 77 um, with the p h
 | `make build` | netlists the schematics, compiles the controller and draws vga_core | under 10 s |
 | `make` | `make build`, then the start-up calibration at tt, printing the settled code and the gain error | 20 to 30 minutes |
 | `make test` | `make build`, the unit tests of the project's own measurements, and `signoff run` on every configuration in `signoff/` | see below |
-| `make blocks` | the block testbenches of the attenuator, amplifier and comparator at one corner (`CORNER=tt`) | a few minutes |
+| `make blocks` | the block testbenches of the attenuator, amplifier, comparator and detector chain at one corner (`CORNER=tt`) | a few minutes |
 | `make powerup` | the supply ramp through calibration, then the converged calibration, at tt and ss_cold | about 80 minutes |
 | `make flow` | the controller through the stock OpenROAD flow, with its slack at the slow and fast library corners | under a minute |
-| `make records` | the model bench at one corner (`CORNER=tt`), then the model's long records with those parameters | about 10 minutes |
+| `make records` | the whole model's characterisation at one corner (`CORNER=tt`, `benches/model.toml`), then the model's long records with those parameters | about 15 minutes |
+| `make sweep` | `balance` and `sparam` at all 160 combinations of MOS corner, rppd, cmim and npn13G2 corner, temperature and supply (`JOBS` at a time), then the table and the worst corners in `build/sweep/table.md` | about 45 minutes on 8 cores |
 | `make plots` | the datasheet's plots from a whole run's results and the records (see `doc/datasheet.rst`) | seconds |
 
 `.ci/run` installs what it needs and calls `make test`. From a clean clone on this 8-core machine it took 59.6 minutes of wall time and 326 CPU-minutes in the CI run of commit 71a79df. The planted faults took the last 22 minutes of it, because the bias slip reruns the model bench at every corner and signoff ran those corners two at a time. Each calibration corner takes about 30 minutes of one core, and the 30 offset samples about 2 minutes each. Only the last line of each `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
@@ -106,7 +120,7 @@ vga_core holds the attenuator and the amplifier pair, 168 by 77 um, with the p h
 | tone_en | output | requests the -20 dBm, 30 GHz calibration tone |
 | cal_done | output | the calibrated code is written |
 
-A search takes two clock cycles a bit. The comparator decides on the falling edge 1.5 cycles after each write, and the decision is written with the next trial on the following rising edge, so the last code, cal_done and the fall of tone_en appear together 13 rising edges after rst_n rises.
+On the first active rising edge of a search kavga_ctrl raises tone_en and its internal sense_en, which wakes the sensing chain (buffers, detectors, preamplifier and latch), and it writes the first trial two edges later. Each bit then takes two clock cycles. The comparator decides on the falling edge 1.5 cycles after each write, and the decision is written with the next trial on the following rising edge, so the last code, cal_done and the fall of tone_en and sense_en appear together 15 rising edges after rst_n rises. With sense_en low the sensing chain sleeps at a few percent of its awake current, and its loads on rf_in and rf_out are the same as awake.
 
 ## Files
 
@@ -117,8 +131,8 @@ A search takes two clock cycles a bit. The comparator decides on the falling edg
 | `layout/` | the Magic script of vga_core, the KLayout steps before and after it, and the picture script |
 | `rtl/` | kavga_ctrl, the binary-search controller, and kavga_cosim, its wrapper for d_cosim |
 | `benches/` | ngspice testbenches of the rows, of single blocks and of the power-up, with their cell lists, the crossing corners and the rows shared by the corners and the crossings |
-| `meas/` | mixed-mode S-parameter and balance figures, run after the `sparam` and `balance` testbenches, and the model's parameters from its block runs |
-| `signoff/` | the configurations (kavga, crossings, vga_core), a copy of the locked limits, and the open items in `signoff/pending` |
+| `meas/` | mixed-mode S-parameter, balance and bias-law figures, run after the `sparam`, `balance` and `bias` testbenches, the model's parameters from its block runs, and the whole-corner-space sweep's configuration, table and worst corners |
+| `signoff/` | the configurations (kavga, crossings, sweep_balance, sweep_rf, vga_core), a copy of the locked limits, and the open items in `signoff/pending` |
 | `model/` | the real-number SystemVerilog model, its characterisation bench (`characterise.py` with the chain sweep deck), the Icarus bench of its own figures and the long records |
 | `flow/` | the OpenROAD flow script of the controller, its design settings and constraints, and the figures it prints |
 | `tests/` | unit tests of `meas/` and `flow/`, the controller's Icarus testbench and reset test in `tests/logic/`, report excerpts in `tests/cases/`, and the planted faults in `tests/faults/` |
