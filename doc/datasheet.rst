@@ -17,7 +17,7 @@ kavga is the variable-gain stage of one receive channel of a Ka-band phased-arra
       clk, rst_n, cal_en --> kavga_ctrl <-- cmp_out <-- cmp_sa <-- cmp_pre <-----------+
                                  +--> tone_en, cal_done
 
-The attenuator and the amplifier pair form the drawn core, vga_core (168 by 77 um). The coils of the amplifier's matching networks are lumped models with a Q of 15 at 30 GHz and sit outside the core. The detectors, comparator, bias and switch drivers are schematics, and the controller is SystemVerilog on sg13g2_stdcell.
+The attenuator and the amplifier pair form the drawn core, vga_core (171 by 77 um). The coils of the amplifier's matching networks are lumped models with a Q of 15 at 30 GHz and sit outside the core. The detectors, comparator, bias and switch drivers are schematics, and the controller is SystemVerilog on sg13g2_stdcell.
 
 Ports
 -----
@@ -633,7 +633,7 @@ The plots are made by ``make plots`` (``doc/plots.py``) from the results of the 
 
 .. image:: vga_core_layout.png
 
-The layout of vga_core, 168 by 77 um, with the p half mirrored about the centre line and the RF path running from the input pins on the left to the output pins on the right.
+The layout of vga_core, 171 by 77 um, with the p half mirrored about the centre line and the RF path running from the input pins on the left to the output pins on the right.
 
 Open items
 ----------

@@ -72,7 +72,7 @@ These runs read code4 alone before release. The testbench now reads all five cod
 
 ![vga_core](doc/vga_core_layout.png)
 
-vga_core holds the attenuator and the amplifier pair, 168 by 77 um, with the p half mirrored about the centre line and the RF path straight from the input pins on the left to the output on the right. The coils and the bias are outside it. `layout/vga_core.tcl` draws it in Magic from the kit's device generators. `layout/gds_steps.py` places the npn13G2 cells from the kit's PCell before Magic runs, and adds the EXTBlock and nSD marks of the resistors afterwards. `signoff run signoff/vga_core.toml` passed DRC and LVS in the CI run, and the planted slip in `tests/faults/vga_core_short_dc_return.patch` failed LVS as it must. The picture is made by `make picture`.
+vga_core holds the attenuator and the amplifier pair, 171 by 77 um, with the p half mirrored about the centre line and the RF path straight from the input pins on the left to the output on the right. The coils and the bias are outside it. `layout/vga_core.tcl` draws it in Magic from the kit's device generators. `layout/gds_steps.py` places the npn13G2 cells from the kit's PCell before Magic runs, and adds the EXTBlock and nSD marks of the resistors afterwards. `signoff run signoff/vga_core.toml` passed DRC and LVS in the CI run, and the planted slip in `tests/faults/vga_core_short_dc_return.patch` failed LVS as it must. The picture is made by `make picture`.
 
 ## Use
 
