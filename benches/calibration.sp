@@ -46,7 +46,6 @@ option xtrtol=7
 
 * gear damps the 30 ghz tone by up to 0.95 db at a fast corner
 * trapezoidal at 1 ps, the setting that tran_check holds within 0.05 db of .ac at every corner and crossing
-* stays within 0.03 db of .ac (tran_check)
 option method=trap
 save v(rf_outp) v(rf_outn) v(emf_p) v(emf_n) v(rst_n) v(cal_done) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd)
 + v(xdut.sense_en)

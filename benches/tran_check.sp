@@ -26,8 +26,7 @@ rsource_n emf_n rf_inn 50
 rload rf_outp rf_outn 100
 
 .control
-* the integration setting of every rf transient of the project
-* the rf transients' setting: trapezoidal, at most 1 ps a step
+* the integration setting of the channel's rf transients: trapezoidal, at most 1 ps a step
 option method=trap
 set name = top
 foreach code 31 21

@@ -62,7 +62,7 @@ C {lab_pin.sym} 600 530 0 0 {name=p26 lab=vss}
 C {capa.sym} 1050 500 0 0 {name=C8 m=1 value=1f}
 C {lab_pin.sym} 1050 470 0 0 {name=p27 lab=tapn}
 C {lab_pin.sym} 1050 530 0 0 {name=p28 lab=vss}
-T {state leg: the port faces the 8 dB section's shunt arms while bit 4 is 0, and its port term is then about 0.25 dB lower, so the pad drops as much} -300 700 0 0 0.2 0.2 {}
+T {state leg: the port faces the 8 dB section's shunt arms while bit 4 is 0, and its port term is then lower, so the pad drops too (about 0.1 dB at -40 C, less hot)} -300 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -300 780 0 0 {name=R9 w=1e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 750 0 0 {name=p29 lab=padp}
 C {lab_pin.sym} -300 810 0 0 {name=p30 lab=legp}

@@ -15,18 +15,21 @@ rf_in(p/n) ---+--[ att5: 8 | 4 | 2 dB pi, 1 | 0.5 dB arms ]--[ C | L  amp_pair  
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, holds the results of the CI run of commit 71a79df, made from a clean clone on 2026-12-20, with the view of each figure (model, schematic or extracted core), the model's agreement and records, the controller's testbench and flow, and the plots. In that run every row of `signoff/kavga.toml` passed except the two stretch rows, which gate nothing: the noise figure misses 8 dB (9.4 to 13.1 dB) and no 1 dB compression point lies below -6 dBm, where the level sweep stops. Its three verdicts were SIGNOFF PASS crossings, SIGNOFF PASS kavga and SIGNOFF PASS vga_core.
+The CI run of commit b4bcb4f, from a clean clone on 2026-12-21, printed SIGNOFF OPEN for crossings, kavga, sweep_balance and sweep_rf and SIGNOFF PASS for vga_core. Every locked row passed at every corner and crossing and at the sweep's worst corners. What stayed open is the project's own rows on the loop's tracking, the range and the margins, each in `signoff/pending` with its best figure and the attempts that `doc/failures.rst` records, and the two stretch rows. The figures below are from that run, on the extracted core with the blocks outside it as schematics.
 
 | Figure | Worst over the corners | Limit |
 |---|---|---|
-| Top-code gain, 28 to 32 GHz, extracted core | 5.37 dB (ss_hot) | at least 5 dB |
-| Gain error after calibration, whole channel as transistors | -0.40 dB (ff_cold) | within 0.5 dB |
-| Loop offset, 3 sigma of 30 samples at tt | 0.71 dB | at most 1.0 dB |
-| Supply power at tt | 17.22 mW | at most 18 mW |
-| Model against transistors, top-code gain at 30 GHz | -0.051 dB (ff_cold) | within 0.5 dB |
-| Controller slack, slow and fast library corners, 5 % derate | 0.123 ns (hold, fast) | at least 0 |
+| Top-code gain, 28 to 32 GHz | 5.43 dB (ss_hot), 5.01 dB at the worst of the 160 corners | at least 5 dB |
+| Phase spread across codes at 30 GHz | 3.98 degrees (ff_hot), 5.78 degrees at the worst crossing and sweep corner | at most 6 degrees |
+| Input return loss, every code | -7.21 dB (ss_hot) | at most -7 dB |
+| Gain error after calibration, whole channel as transistors | +0.460 dB (ss_cold, code 23), -0.278 dB at the other end | within 0.5 dB |
+| Loop offset, 3 sigma of 30 samples at tt | 0.661 dB | at most 1.0 dB |
+| Supply power at tt, calibrating | 17.52 mW (12.98 mW in mission mode) | at most 18 mW |
+| Detector settling after an 8 dB step | 17.7 ns (ff_cold) | at most 20 ns |
+| Model against transistors, top-code gain at 30 GHz | -0.048 dB (ff_cold) | within 0.5 dB |
+| Controller slack, slow and fast library corners, 5 % derate | 0.118 ns (hold, fast) | at least 0 |
 
-The figures of the rows at the crossings are in `build/signoff/crossings/spec/table.md` of a run, and the core's own row (core_gain) in `build/signoff/vga_core/spec/table.md`.
+The tables of each run are in `build/signoff/NAME/spec/table.md`. The datasheet's detailed tables are still those of the CI run of commit 71a79df, before the sensing chain slept and the pad was retrimmed, and say so.
 
 ## Corners and crossings
 
@@ -88,7 +91,7 @@ vga_core holds the attenuator and the amplifier pair, 171 by 77 um, with the p h
 | `make sweep` | `balance` and `sparam` at all 160 combinations of MOS corner, rppd, cmim and npn13G2 corner, temperature and supply (`JOBS` at a time), then the table and the worst corners in `build/sweep/table.md` | about 45 minutes on 8 cores |
 | `make plots` | the datasheet's plots from a whole run's results and the records (see `doc/datasheet.rst`) | seconds |
 
-`.ci/run` installs what it needs and calls `make test`. From a clean clone on this 8-core machine it took 59.6 minutes of wall time and 326 CPU-minutes in the CI run of commit 71a79df. The planted faults took the last 22 minutes of it, because the bias slip reruns the model bench at every corner and signoff ran those corners two at a time. Each calibration corner takes about 30 minutes of one core, and the 30 offset samples about 2 minutes each. Only the last line of each `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+`.ci/run` installs what it needs and calls `make test`. From a clean clone on this 8-core machine the run of commit b4bcb4f took 65.5 minutes of wall time and 453 CPU-minutes (448.6 user and 4.6 system), against the project's budget of 45 minutes and 200 CPU-minutes, which stays in `signoff/pending`. kavga's testbenches took 50 minutes of it. Each calibration corner takes about 20 CPU-minutes at the 1 ps step, and each of the 30 offset samples about 6 at 0.5 ps. The crossings took 3.5 minutes, the sweep's worst corners 5 minutes and the planted faults 6. Only the last line of each `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Tools
 
