@@ -13,7 +13,7 @@ xamp_ref amp_ref amp_ref 0 0 npn13G2 Nx=1
 * input port: 50 ohm source and the attenuator's 50 ohm a side
 * source emf envelope a side, 44.72 mV is -20 dBm available: -28, then -20 dBm. The 8 dB step
 * comes 35 ns after sense_en rises, where the controller's first decision falls.
-venv env 0 pwl(0 0 0.1n 17.80m 36n 17.80m 36.1n 44.72m 56n 44.72m)
+venv env 0 pwl(0 0 0.1n 17.80m 36n 17.80m 36.1n 44.72m 140n 44.72m)
 bsource_ip tone_ip 0 v = v(env) * sin(2*pi*30e9*time)
 bsource_in tone_in 0 v = -v(env) * sin(2*pi*30e9*time)
 vsmall_ip emf_ip tone_ip dc 0 ac 0.5
@@ -60,25 +60,31 @@ option method=trap
 save vdd_sense#branch v(xsense.det_out) v(xsense.det_in) v(xsense.in_drive_p) v(xsense.in_drive_n) v(rf_inp) v(rf_inn)
 + v(sense_en)
 * trapezoidal at 1 ps, the setting that tran_check holds within 0.05 db of .ac at every corner and crossing
-tran 0.5p 56n 0 1p
+tran 0.5p 140n 0 1p
 
-* settling after the -28 to -20 dBm step at 36 ns
+* settling after the -28 to -20 dBm step at 36 ns, to its level 100 to 104 ns after it
 let out = v(xsense.det_in)
 meas tran v_low avg out from=35n to=36n
-meas tran v_high avg out from=55n to=56n
+meas tran v_high avg out from=136n to=140n
 let error = abs(out - v_high)
 let tolerance = 0.02 * abs(v_high - v_low)
-let window = (time gt 36n) * (time lt 56n) * (error gt tolerance)
+let window = (time gt 36n) * (error gt tolerance)
 let settle_ns = (vecmax(time * window) - 36n) * 1e9
 print settle_ns
+
+let other = v(xsense.det_out)
+meas tran other_low avg other from=35n to=36n
+meas tran other_high avg other from=136n to=140n
+let other_tolerance = 0.02 * abs(other_high - other_low)
+let other_window = (time gt 36n) * (abs(other - other_high) gt other_tolerance)
+let settle_out_ns = (vecmax(time * other_window) - 36n) * 1e9
+print settle_out_ns
 
 * wake-up: from sense_en rising until both detectors stay within the same tolerance of their level
 * before the step, the accuracy that every later decision gets
 let half_supply = supply / 2
 meas tran t_wake when v(sense_en)=$&half_supply rise=1
-let other = v(xsense.det_out)
-meas tran other_low avg other from=35n to=36n
-let outside = ((abs(out - v_low) gt tolerance) + (abs(other - other_low) gt tolerance)) gt 0
+let outside = ((abs(out - v_low) gt tolerance) + (abs(other - other_low) gt other_tolerance)) gt 0
 let asleep = (time lt 36n) * (time gt t_wake) * outside
 let wake_ns = (vecmax(time * asleep) - t_wake) * 1e9
 print wake_ns
@@ -86,17 +92,17 @@ print wake_ns
 * output level, drive and port at -20 dBm
 let drive = v(xsense.in_drive_p) - v(xsense.in_drive_n)
 let port = v(rf_inp) - v(rf_inn)
-meas tran drive_pp pp drive from=55n to=56n
-meas tran port_pp pp port from=55n to=56n
+meas tran drive_pp pp drive from=139n to=140n
+meas tran port_pp pp port from=139n to=140n
 let drive_mv = drive_pp / 4 * 1e3
 let port_mv = port_pp / 4 * 1e3
 print drive_mv port_mv
-meas tran det_out_v avg out from=55n to=56n
+meas tran det_out_v avg out from=136n to=140n
 
 * power of the sensing chain at -20 dBm, both detectors near balance
-meas tran i_sense avg vdd_sense#branch from=55n to=56n
+meas tran i_sense avg vdd_sense#branch from=136n to=140n
 let sense_mw = -i_sense * supply * 1e3
-meas tran det_other_v avg v(xsense.det_out) from=55n to=56n
+meas tran det_other_v avg v(xsense.det_out) from=136n to=140n
 print sense_mw
 
 * and asleep, before sense_en rises
