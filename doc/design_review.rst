@@ -282,5 +282,10 @@ Review of the third revision
    * - D7
      - 326 CPU-minutes in 59.6 minutes of wall time; the model fault reran an 8-minute testbench at every corner.
      - low
-     - The model fault aims at the gain path's model row; every RF transient at 1 ps, which ``tran_check`` holds within 0.05 dB; the detector testbench ends after its settling.
+     - The model fault aims at the gain path's model row; every RF transient at 1 ps, which ``tran_check`` holds within 0.05 dB.
      - CI time in the README.
+   * - D8
+     - The detector testbench took its level 20 ns after the step, so a 10 ns tail passed (36 ns at ff_cold).
+     - high
+     - Level read 100 ns after the step, 2 kohm base feeds and a 20 uA reference.
+     - ``detector`` at every corner and crossing.

@@ -70,10 +70,13 @@ Follower sink capacitance
    The detector buffer's follower sank its current through a wide NMOS, whose overlap capacitance loaded the follower output and cost 4.4 dB at 30 GHz. An rppd sink gives 2.6 dB more at the same current. It makes the follower current follow Vbe and the supply, so the drive is about half at ss_cold (77 mV against 113 mV at tt).
 
 Buffer coil against the detectors' capacitance
-   Detuning the buffer coil to 660 pH nulled the small-signal Miller sensitivity but let the gain follow the detectors' large-signal input capacitance instead (0.65 dB in one sample). The coil stays at 690 pH, near the large-signal peak.
+   Detuning the buffer coil to 660 pH nulled the small-signal Miller sensitivity but let the gain follow the detectors' large-signal input capacitance instead (0.65 dB in one sample). The coil is kept near the large-signal peak.
 
-Settling tail
-   The collector step coupled through the 24 base-collector capacitances into the bias node and recovered slowly (12.5 ns to 2 %). Fixed with an NMOS cascode and a 500 ohm bias feed, for 6 ns.
+Settling tail of the first detectors
+   The collector step coupled through the 24 base-collector capacitances into the bias node and recovered slowly (12.5 ns to 2 %). Fixed with an NMOS cascode and a 500 ohm bias feed, for 6 ns. The buffered detectors that replaced them have neither.
+
+Settling tail at the cold corners
+   The detector testbench took its final level 20 ns after the 8 dB step, so a response still moving then counted as settled. Read against the level 100 ns after the step, det_in settled in 36.3 ns at ff_cold and 27.5 ns at mos_slow_hbt_fast (``detector``). At -40 C with a fast npn13G2 the -20 dBm drive pulls the detector output down by 0.6 V, into saturation. The fall couples through the units' base-collector capacitance into the bases, 8.6 mV at ff_cold, and the 15 kohm feeds from the 5 uA reference recharged the 200 fF couplings with a time constant near 10 ns. In copies of the testbench run to 100 ns, the bases moved 0.5 mV with both outputs held at their resting level by ideal sources, an NMOS from vdd clamping each output gave 12.4 ns at ff_cold but 24.9 ns at mos_slow_hbt_fast, because its threshold follows the MOS corner and not the bases, and 7.5 kohm feeds, with the buffer's load resistors lengthened to hold its gain and the reference below, gave 20.0 ns at ff_cold. Fixed with 2 kohm feeds from a 20 uA reference of 32 emitters. The feeds also damp the buffer's tuned load in place of its two 3.3 kohm resistors, and its coil went from 690 to 740 pH for the same gain at 30 GHz, so the drive stays within 3 % at every corner and crossing. The detectors now settle in 11.2 ns at ff_cold and 7.9 ns at the worst crossing, and wake in at most 19.2 ns, against 29.9 ns before (``detector``). The outputs still fall to 0.27 V at ff_cold.
 
 Comparator stuck at one
    A NAND output latch loaded the two StrongARM outputs unequally, by its own state, and the comparator read 1 at +-1 mV. Fixed with inverters on both outputs ahead of a NOR latch.

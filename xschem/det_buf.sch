@@ -109,24 +109,17 @@ C {sg13g2_pr/cap_cmim.sym} -300 900 0 0 {name=C6 model=cap_cmim w=1.55e-6 l=1.55
 C {lab_pin.sym} -300 870 0 0 {name=p67 lab=outn}
 C {lab_pin.sym} -300 930 0 0 {name=p68 lab=bp}
 T {tuned load, resonant with the detector bases near 30 GHz} -300 1140 0 0 0.2 0.2 {}
-C {coil.sym} -300 1220 0 0 {name=L1 l=690p spiceprefix=X}
+C {coil.sym} -300 1220 0 0 {name=L1 l=740p spiceprefix=X}
 C {lab_pin.sym} -300 1190 0 0 {name=p69 lab=outp}
 C {lab_pin.sym} -300 1250 0 0 {name=p70 lab=ctr}
-T {690p, tuned with the detector bases, where the gain is least sensitive to their mismatch} -260 1210 0 0 0.2 0.2 {}
-C {coil.sym} 150 1220 0 0 {name=L2 l=690p spiceprefix=X}
+T {740p, tuned with the detector bases and their feeds, where the gain is least sensitive to their mismatch} -260 1210 0 0 0.2 0.2 {}
+C {coil.sym} 150 1220 0 0 {name=L2 l=740p spiceprefix=X}
 C {lab_pin.sym} 150 1190 0 0 {name=p71 lab=outn}
 C {lab_pin.sym} 150 1250 0 0 {name=p72 lab=ctr}
 C {sg13g2_pr/rppd.sym} 600 1220 0 0 {name=R13 w=8e-6 l=1.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1190 0 0 {name=p73 lab=ctr}
 C {lab_pin.sym} 600 1250 0 0 {name=p74 lab=vdd}
 T {60, damps the common mode, 55 mV drop} 640 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1050 1220 0 0 {name=R9 w=2e-6 l=25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1050 1190 0 0 {name=p75 lab=outp}
-C {lab_pin.sym} 1050 1250 0 0 {name=p76 lab=vdd}
-T {3.3k, with the coil loss sets the gain} 1090 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -300 1400 0 0 {name=R10 w=2e-6 l=25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -300 1370 0 0 {name=p77 lab=outn}
-C {lab_pin.sym} -300 1430 0 0 {name=p78 lab=vdd}
 T {bias from the ptat line, nb joined to the other buffer} -300 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 1720 0 0 {name=M4 l=1e-6 w=8e-6 ng=2 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 1750 0 0 {name=p79 lab=nb}

@@ -20,11 +20,11 @@ T {200f, five times the bases} -260 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 150 -320 0 0 {name=C2 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 150 -350 0 0 {name=p3 lab=inn}
 C {lab_pin.sym} 150 -290 0 0 {name=p4 lab=bn}
-C {sg13g2_pr/rppd.sym} 600 -320 0 0 {name=R1 w=0.5e-6 l=28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -320 0 0 {name=R1 w=2e-6 l=15.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -350 0 0 {name=p5 lab=ref}
 C {lab_pin.sym} 600 -290 0 0 {name=p6 lab=bp}
-T {15k from the shared reference, a light load on the tuned stage, 3 ns with the coupling} 640 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1050 -320 0 0 {name=R2 w=0.5e-6 l=28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2k from the shared reference. Kept low, because with 15k the outputs took 36 ns to settle after a level step at ff_cold. It also damps the buffer's tuned load} 640 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1050 -320 0 0 {name=R2 w=2e-6 l=15.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1050 -350 0 0 {name=p7 lab=ref}
 C {lab_pin.sym} 1050 -290 0 0 {name=p8 lab=bn}
 T {square-law units, four a side} -300 -80 0 0 0.2 0.2 {}
@@ -83,22 +83,37 @@ C {lab_pin.sym} 600 470 0 0 {name=p45 lab=out}
 C {lab_pin.sym} 600 530 0 0 {name=p46 lab=vss}
 T {120f, with the load resistors and the preamplifier gates 2 ns} 640 490 0 0 0.2 0.2 {}
 T {reference, shared by both detectors so that its mismatch is common} -300 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 820 0 0 {name=M1 l=1e-6 w=4e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 820 0 0 {name=M1 l=1e-6 w=16e-6 ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 850 0 0 {name=p47 lab=ref}
 C {lab_pin.sym} -320 820 0 0 {name=p48 lab=vbp}
 C {lab_pin.sym} -280 790 0 0 {name=p49 lab=vdd}
 C {lab_pin.sym} -280 820 0 0 {name=p50 lab=vdd}
-T {5 uA, one finger of the line unit} -260 810 0 0 0.2 0.2 {}
+T {20 uA, four fingers of the line unit} -260 810 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 150 820 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 170 790 0 0 {name=p51 lab=ref}
 C {lab_pin.sym} 130 820 0 0 {name=p52 lab=ref}
 C {lab_pin.sym} 170 850 0 0 {name=p53 lab=vss}
 C {lab_pin.sym} 170 820 0 0 {name=p54 lab=vss}
-T {eight emitters, the units at 0.6 uA} 190 810 0 0 0.2 0.2 {}
+T {32 emitters with Q10 to Q12, the units at 0.6 uA} 190 810 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 820 0 0 {name=C4 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 790 0 0 {name=p55 lab=ref}
 C {lab_pin.sym} 600 850 0 0 {name=p56 lab=vss}
 T {150f, rf ground for the base feeds} 640 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 150 960 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 170 930 0 0 {name=p67 lab=ref}
+C {lab_pin.sym} 130 960 0 0 {name=p68 lab=ref}
+C {lab_pin.sym} 170 990 0 0 {name=p69 lab=vss}
+C {lab_pin.sym} 170 960 0 0 {name=p70 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 600 960 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 620 930 0 0 {name=p71 lab=ref}
+C {lab_pin.sym} 580 960 0 0 {name=p72 lab=ref}
+C {lab_pin.sym} 620 990 0 0 {name=p73 lab=vss}
+C {lab_pin.sym} 620 960 0 0 {name=p74 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1050 960 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 1070 930 0 0 {name=p75 lab=ref}
+C {lab_pin.sym} 1030 960 0 0 {name=p76 lab=ref}
+C {lab_pin.sym} 1070 990 0 0 {name=p77 lab=vss}
+C {lab_pin.sym} 1070 960 0 0 {name=p78 lab=vss}
 T {wire estimates} -300 1060 0 0 0.2 0.2 {}
 C {capa.sym} -300 1140 0 0 {name=C5 m=1 value=2f}
 C {lab_pin.sym} -300 1110 0 0 {name=p57 lab=inp}
