@@ -4,7 +4,7 @@ kavga
 Self-levelling Ka-band variable-gain stage, IHP SG13G2
 ------------------------------------------------------
 
-kavga is the variable-gain stage of one receive channel of a Ka-band phased-array beamformer. A 5-bit differential resistive attenuator in 0.5 dB steps drives a fixed-gain npn13G2 common-emitter pair. At start-up a binary-search controller sets the attenuator so that the channel gain at 30 GHz is 3 dB, by comparing two matched square-law detectors, one at the input port and one behind a resistive pad at the output port. The IP runs from 1.14 to 1.26 V over -40 to 95 C with 100 ohm differential ports, and takes 17.5 mW at 1.2 V and 27 C while it calibrates and 13.0 mW in mission mode, with its sensing chain asleep.
+kavga is the variable-gain stage of one receive channel of a Ka-band phased-array beamformer. A 5-bit differential resistive attenuator in 0.5 dB steps drives a fixed-gain npn13G2 common-emitter pair. At start-up a binary-search controller sets the attenuator so that the channel gain at 30 GHz is 3 dB, by comparing two matched square-law detectors, one at the input port and one behind a resistive pad at the output port. The IP runs from 1.14 to 1.26 V over -40 to 95 C with 100 ohm differential ports, and takes 17.6 mW at 1.2 V and 27 C while it calibrates and 13.0 mW in mission mode, with its sensing chain asleep (CI run of commit 0aae3fd).
 
 .. code-block:: text
 
@@ -110,7 +110,7 @@ The detectors compare port voltages, so the loop holds V(rf_out)/V(rf_in) at the
 Results
 -------
 
-The tables of this section and of the calibration at each corner are from the design of commit 71a79df, before the sensing chain slept, the pad gained its bit-4 leg and the sweep over the kit's whole corner space. The figures of the current design, from its own CI run, are in the README, and the sweep's in the README's Whole corner space. The table is the one that ``signoff run signoff/kavga.toml`` wrote in the CI run of commit 71a79df, made from a clean clone on 2026-12-20 (``build/signoff/kavga/spec/table.md``). The View column says what was simulated: the extracted core is vga_core extracted from its layout with capacitance only, together with the blocks outside it as schematics. signoff's own status column reads "on the schematic" for every analog row, although the logs of those runs carry the extracted net names of vga_core, so the word is left out here. The loop offset and the detector settling are simulated on the sensing blocks alone, which are all schematics.
+The tables of this section and of the calibration at each corner are from the design of commit 71a79df, before the sensing chain slept, the pad gained its bit-4 leg and the sweep over the kit's whole corner space. The figures of the current design, from its own CI run, are in the README, and the sweep's in the README's Whole corner space. The table is the one that ``signoff run signoff/kavga.toml`` wrote in the CI run of commit 71a79df, made from a clean clone on 2026-12-20 (``build/signoff/kavga/spec/table.md``). The View column says what was simulated: the extracted core is vga_core extracted from its layout with capacitance only, together with the blocks outside it as schematics. signoff's own status column reads "on the schematic" for every analog row, although the logs of those runs carry the extracted net names of vga_core, so the word is left out here. The loop offset and the detector settling are simulated on the sensing blocks alone, which are all schematics. The detector settling rows are the exception to the run: they are from the CI run of commit 0aae3fd, whose testbench reads the settled level 100 ns after the step and whose detectors have the 2 kohm base feeds.
 
 .. list-table::
    :header-rows: 1
@@ -195,7 +195,7 @@ The tables of this section and of the calibration at each corner are from the de
      - met
    * - Detector filter settling after an 8 dB step of input power, to 2% of the step
      - at most 20
-     - 17.4
+     - 11.2
      - ns
      - ff_cold
      - schematic
@@ -593,7 +593,7 @@ Specification
      - transistors with the RTL
    * - Detector filters settle within two cycles (20 ns)
      - met
-     - 17.4 ns (ff_cold)
+     - 11.2 ns for the input detector and 10.0 ns for the output detector (ff_cold), 7.9 ns at the worst crossing (CI run of commit 0aae3fd)
      - schematic
    * - Stability of each feedback amplifier, start-up of each self-biased block
      - met

@@ -15,7 +15,7 @@ rf_in(p/n) ---+--[ att5: 8 | 4 | 2 dB pi, 1 | 0.5 dB arms ]--[ C | L  amp_pair  
 
 ## Results
 
-The CI run of commit b4bcb4f, from a clean clone on 2026-12-21, printed SIGNOFF OPEN for crossings, kavga, sweep_balance and sweep_rf and SIGNOFF PASS for vga_core. Every locked row passed at every corner and crossing and at the sweep's worst corners. What stayed open is the project's own rows on the loop's tracking, the range and the margins, each in `signoff/pending` with its best figure and the attempts that `doc/failures.rst` records, and the two stretch rows. The figures below are from that run, on the extracted core with the blocks outside it as schematics.
+The CI run of commit 0aae3fd, from a clean clone on 2026-12-21, printed SIGNOFF OPEN for crossings, kavga, sweep_balance and sweep_rf and SIGNOFF PASS for vga_core. Every locked row passed at every corner and crossing and at the sweep's worst corners. What stayed open is the project's own rows on the loop's tracking, the range and the margins, each in `signoff/pending` with its best figure and the attempts that `doc/failures.rst` records, and the two stretch rows. The figures below are from that run, on the extracted core with the blocks outside it as schematics.
 
 | Figure | Worst over the corners | Limit |
 |---|---|---|
@@ -23,9 +23,9 @@ The CI run of commit b4bcb4f, from a clean clone on 2026-12-21, printed SIGNOFF 
 | Phase spread across codes at 30 GHz | 3.98 degrees (ff_hot), 5.78 degrees at the worst crossing and sweep corner | at most 6 degrees |
 | Input return loss, every code | -7.21 dB (ss_hot) | at most -7 dB |
 | Gain error after calibration, whole channel as transistors | +0.460 dB (ss_cold, code 23), -0.278 dB at the other end | within 0.5 dB |
-| Loop offset, 3 sigma of 30 samples at tt | 0.661 dB | at most 1.0 dB |
-| Supply power at tt, calibrating | 17.52 mW (12.98 mW in mission mode) | at most 18 mW |
-| Detector settling after an 8 dB step | 17.7 ns (ff_cold) | at most 20 ns |
+| Loop offset, 3 sigma of 30 samples at tt | 0.544 dB | at most 1.0 dB |
+| Supply power at tt, calibrating | 17.56 mW (12.99 mW in mission mode) | at most 18 mW |
+| Detector settling after an 8 dB step, to 2 % of the step | 11.2 ns (ff_cold, input detector), 7.9 ns at the worst crossing | at most 20 ns |
 | Model against transistors, top-code gain at 30 GHz | -0.048 dB (ff_cold) | within 0.5 dB |
 | Controller slack, slow and fast library corners, 5 % derate | 0.118 ns (hold, fast) | at least 0 |
 
@@ -33,7 +33,7 @@ The tables of each run are in `build/signoff/NAME/spec/table.md`. The datasheet'
 
 ## Corners and crossings
 
-The locked corners are tt, ss at 1.14 V and ff at 1.26 V, each of the last two at -40 and 95 C, with every passive and the npn13G2 at the matching worst or best case. `signoff/crossings.toml` runs sparam, balance, bias and tran_check at seven corners that these never visit, from `benches/crossing_corners.toml`.
+The locked corners are tt, ss at 1.14 V and ff at 1.26 V, each of the last two at -40 and 95 C, with every passive and the npn13G2 at the matching worst or best case. `signoff/crossings.toml` runs sparam, balance, bias, tran_check and detector at seven corners that these never visit, from `benches/crossing_corners.toml`.
 
 | Crossing | MOS | Supply, temperature | rppd | cmim | npn13G2 |
 |---|---|---|---|---|---|
@@ -82,7 +82,7 @@ vga_core holds the attenuator and the amplifier pair, 171 by 77 um, with the p h
 | Command | What it does | Time |
 |---|---|---|
 | `make build` | netlists the schematics, compiles the controller and draws vga_core | under 10 s |
-| `make` | `make build`, then the start-up calibration at tt, printing the settled code and the gain error | 20 to 30 minutes |
+| `make` | `make build`, then the start-up calibration at tt, printing the settled code and the gain error | about 10 minutes |
 | `make test` | `make build`, the unit tests of the project's own measurements, and `signoff run` on every configuration in `signoff/` | see below |
 | `make blocks` | the block testbenches of the attenuator, amplifier, comparator and detector chain at one corner (`CORNER=tt`) | a few minutes |
 | `make powerup` | the supply ramp through calibration, then the converged calibration, at tt and ss_cold | about 80 minutes |
@@ -91,7 +91,7 @@ vga_core holds the attenuator and the amplifier pair, 171 by 77 um, with the p h
 | `make sweep` | `balance` and `sparam` at all 160 combinations of MOS corner, rppd, cmim and npn13G2 corner, temperature and supply (`JOBS` at a time), then the table and the worst corners in `build/sweep/table.md` | about 45 minutes on 8 cores |
 | `make plots` | the datasheet's plots from a whole run's results and the records (see `doc/datasheet.rst`) | seconds |
 
-`.ci/run` installs what it needs and calls `make test`. From a clean clone on this 8-core machine the run of commit b4bcb4f took 65.5 minutes of wall time and 453 CPU-minutes (448.6 user and 4.6 system), against the project's budget of 45 minutes and 200 CPU-minutes, which stays in `signoff/pending`. kavga's testbenches took 50 minutes of it. Each calibration corner takes about 20 CPU-minutes at the 1 ps step, and each of the 30 offset samples about 6 at 0.5 ps. The crossings took 3.5 minutes, the sweep's worst corners 5 minutes and the planted faults 6. Only the last line of each `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+`.ci/run` installs what it needs and calls `make test`. From a clean clone on this 8-core machine the run of commit 0aae3fd took 28.4 minutes of wall time and 195.8 CPU-minutes (193.5 user and 2.3 system), within the project's budget of 45 minutes and 200 CPU-minutes but with little margin. kavga's testbenches took 18.6 minutes of it and its planted faults 2.4, the crossings 5.4 and the sweep's worst corners 1.7. A calibration corner took 7 to 9 minutes of one core at the 1 ps step, a detector corner 4 to 5 and each of the 30 offset samples 2 to 3 at 0.5 ps. The CI run of commit b4bcb4f, without the detector at the crossings, had taken 65.5 minutes and 453 CPU-minutes, with calibration corners of about 20 CPU-minutes. The cause of that difference has not been traced, so the budget may not hold on a slower or busier machine. Only the last line of each `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Tools
 
