@@ -69,7 +69,8 @@ meas tran v_high avg out from=136n to=140n
 let error = abs(out - v_high)
 let tolerance = 0.02 * abs(v_high - v_low)
 let window = (time gt 36n) * (error gt tolerance)
-let settle_ns = (vecmax(time * window) - 36n) * 1e9
+* a detector that moves by less than 1 mV reads as never settled, so a dead chain cannot pass
+let settle_ns = (vecmax(time * window) - 36n) * 1e9 + 1e3 * (abs(v_high - v_low) lt 1m)
 print settle_ns
 
 let other = v(xsense.det_out)
@@ -77,7 +78,7 @@ meas tran other_low avg other from=35n to=36n
 meas tran other_high avg other from=136n to=140n
 let other_tolerance = 0.02 * abs(other_high - other_low)
 let other_window = (time gt 36n) * (abs(other - other_high) gt other_tolerance)
-let settle_out_ns = (vecmax(time * other_window) - 36n) * 1e9
+let settle_out_ns = (vecmax(time * other_window) - 36n) * 1e9 + 1e3 * (abs(other_high - other_low) lt 1m)
 print settle_out_ns
 
 * wake-up: from sense_en rising until both detectors stay within the same tolerance of their level

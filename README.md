@@ -29,7 +29,7 @@ The CI run of commit 0aae3fd, from a clean clone on 2026-12-21, printed SIGNOFF 
 | Model against transistors, top-code gain at 30 GHz | -0.048 dB (ff_cold) | within 0.5 dB |
 | Controller slack, slow and fast library corners, 5 % derate | 0.118 ns (hold, fast) | at least 0 |
 
-The tables of each run are in `build/signoff/NAME/spec/table.md`. The datasheet's detailed tables are still those of the CI run of commit 71a79df, before the sensing chain slept and the pad was retrimmed, and say so.
+The tables of each run are in `build/signoff/NAME/spec/table.md`. The datasheet's detailed tables are still those of the CI run of commit 71a79df, before the sensing chain slept and the pad was retrimmed, and say so, except its two detector settling rows, which are from the CI run of commit 0aae3fd.
 
 ## Corners and crossings
 
