@@ -53,7 +53,7 @@ First review
    * - R8
      - Three cycles a bit and a two-flop reset synchroniser put the last write on edge 18 against 16.
      - medium
-     - Two cycles a bit, the latch fires on the falling edge 1.5 cycles after a write, last write on edge 13 after reset release.
+     - Two cycles a bit, the latch fires on the falling edge 1.5 cycles after a write, and the sensing chain wakes for two cycles before the first trial: last write on edge 15 after reset release.
      - ``calibration`` settle_cycles, ``detector`` settle_ns
    * - R9
      - The pseudo-differential pair sees an open common-mode load through the output coils, and the Miller term makes each base negative (-33 mS). Differential mu cannot see the resulting oscillator.

@@ -173,22 +173,19 @@ Integration step and CPU time
 Budgets still open
 ------------------
 
-These budgets of the plan are missed while the rows that they feed are met. Figures are from the CI run recorded in the README unless a testbench is named.
+These budgets of the plan are missed while the rows that they feed are met. The figures of the amplifier and of the sections are from block testbenches run at the five corners on commit f67fb00, as schematics; the others are from the ``balance`` testbench of the CI run of commit f67fb00, on the extracted core.
 
 Amplifier alone
-   The pair alone (``block_amp``, 50 ohm a side) gives 12.2 dB at ss_cold against a 14.5 dB budget, 11.5 to 16.0 dB over the corners against a 3 dB spread, and an input reflection of -3 to -4 dB against -20 dB. Its input network was retuned to absorb the attenuator's output capacitance on the extracted core, so it is matched only in the channel, where the input match row holds at -7.3 dB or better.
+   The pair alone (``block_amp``, 50 ohm a side) has an input reflection of -3.0 to -4.2 dB at 30 GHz against the plan's -22 dB, and gives 11.3 dB (ss_hot) to 15.7 dB (ff_cold) at 30 GHz. Its input network was retuned to absorb the attenuator's output capacitance on the extracted core, so it is matched only in the channel, where the input match row holds at -7.21 dB or better.
 
 Steps near balance
-   The steps within 2 dB of balance span 0.28 to 0.88 dB over the corners and crossings (``balance`` near_step figures) against 0.5 +- 0.06 dB, and the steps that the loop sees 0.19 to 0.95 dB. The 2 dB carry follows the bypass on-resistance with temperature, as described above. The predicted balance and the calibrations stay within 0.4 dB.
+   The steps within 2 dB of balance span 0.30 to 0.90 dB over the corners and crossings (``balance`` near_step figures) against the plan's 0.5 +- 0.1 dB, and the steps that the loop sees 0.33 to 0.96 dB. The 2 dB carry follows the bypass on-resistance with temperature, as described above. The predicted balance stays within -0.27 to +0.50 dB and the calibrations within -0.28 to +0.46 dB.
 
 Port term over the corners
-   20 log\|1+Sdd11\| at the settled code moves from -0.08 to +0.61 dB over the corners and crossings against a 0.05 dB budget, because the core's input match moves with the switch on-resistance and the amplifier's input network. The pad trim holds the predicted balance within -0.39 to +0.17 dB regardless.
-
-Power at tt
-   The channel takes 17.2 mW at tt against the 16.5 mW of the plan, within the 18 mW row. The detector buffers' larger drive for the loop offset added 0.9 mW.
+   20 log\|1+Sdd11\| at the settled code runs from -0.22 to +0.58 dB over the corners and crossings, because the core's input match moves with the switch on-resistance and the amplifier's input network. The part that the chains do not follow is the project row port_tracking, which stands in ``signoff/pending``.
 
 Reflection of each section
-   The plan asks that each section's reflection move by at most 0.01 in its real part between states. It is not measured by any testbench, and the 0.5 and 1 dB sections are shunt arms, which do not hold their input in both states.
+   The plan asks for each section's input and output match at -20 dB or better in both states in 100 ohm. ``block_att_cells`` reads the worst of the four at -13.6 dB for the 8 dB section (ss_hot), -13.9 dB for the 4 dB section, -15.1 dB for the 2 dB section and -16.5 dB for the 1 dB arm in its attenuating state; the 0.5 dB arm holds -20.7 dB. The 0.5 and 1 dB sections are shunt arms, which do not hold their input in both states. The cause of the pi sections' miss has not been traced.
 
 Noise figure (stretch)
    The top-code noise figure is 11.1 dB at tt and 13.1 dB at ss_hot on the extracted core (``noise``) against the 8 dB stretch row. ``benches/noise.sp``, run by hand at tt on the extracted core with the integrated contribution of each device printed from its second noise plot, gives the output noise as 28.5 % from the npn13G2 pair, 27.6 % from the two rppd base stoppers (18 by 0.5 um) that keep the pair stable, 12.3 % from the loss of the base coils, 8.1 % from the source and about 23 % from the attenuator's switches and resistors. Reaching 8 dB needs the source's share at 16 %, so the stoppers and the pair's own noise would both have to halve. Three changes were tried at tt on the netlist of the extracted core, with the stoppers' widths or the mirror edited in that netlist and not drawn, through ``noise`` and ``sparam``:

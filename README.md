@@ -15,7 +15,7 @@ rf_in(p/n) ---+--[ att5: 8 | 4 | 2 dB pi, 1 | 0.5 dB arms ]--[ C | L  amp_pair  
 
 ## Results
 
-The CI run of commit 0aae3fd, from a clean clone on 2026-12-21, printed SIGNOFF OPEN for crossings, kavga, sweep_balance and sweep_rf and SIGNOFF PASS for vga_core. Every locked row passed at every corner and crossing and at the sweep's worst corners. What stayed open is the project's own rows on the loop's tracking, the range and the margins, each in `signoff/pending` with its best figure and the attempts that `doc/failures.rst` records, and the two stretch rows. The figures below are from that run, on the extracted core with the blocks outside it as schematics.
+The CI run of commit f67fb00, from a clean clone on 2026-12-21, printed SIGNOFF OPEN for crossings, kavga, sweep_balance and sweep_rf and SIGNOFF PASS for vga_core. Every locked row passed at every corner and crossing and at the sweep's worst corners. What stayed open is the project's own rows on the loop's tracking, the range and the margins, each in `signoff/pending` with its best figure and the attempts that `doc/failures.rst` records, and the two stretch rows. The figures below are from that run, on the extracted core with the blocks outside it as schematics.
 
 | Figure | Worst over the corners | Limit |
 |---|---|---|
@@ -29,7 +29,7 @@ The CI run of commit 0aae3fd, from a clean clone on 2026-12-21, printed SIGNOFF 
 | Model against transistors, top-code gain at 30 GHz | -0.048 dB (ff_cold) | within 0.5 dB |
 | Controller slack, slow and fast library corners, 5 % derate | 0.118 ns (hold, fast) | at least 0 |
 
-The tables of each run are in `build/signoff/NAME/spec/table.md`. The datasheet's detailed tables are still those of the CI run of commit 71a79df, before the sensing chain slept and the pad was retrimmed, and say so, except its two detector settling rows, which are from the CI run of commit 0aae3fd.
+The tables of each run are in `build/signoff/NAME/spec/table.md`. The datasheet's tables are from the same run, and its model records and plots from that run and a `make records` run at tt on commit f67fb00.
 
 ## Corners and crossings
 
@@ -64,12 +64,12 @@ The locked RF rows hold at every corner. The predicted calibration misses +-0.5 
 
 `make powerup` ramps vdd from 0 in 10 us, holds rst_n low until 10 us after vdd passes 1.14 V, and runs the controller and the whole channel through calibration. The bias and the sensing line at reset release are compared with a copy of the bias and amplifier powered from the start of the same run. The ramp and the wait take the integrator's own steps, so the settled code shows the sequence, and the converged calibration that follows in the same target gives the gain figure.
 
-| Corner | Bias at release against steady | Sensing line against steady | code4 and tone_en before release | Cycles | Settled code | Run |
-|---|---|---|---|---|---|---|
-| tt | -0.009 mV | -2.8 mV | 0, 0 | 13 | 19 | `signoff sim benches/powerup.toml powerup --corner tt`, schematic |
-| ss_cold | -0.010 mV | -1.9 mV | 0, 0 | 13 | 23 | the same at ss_cold |
+| Corner | Bias at release against steady | Sensing line against steady | Code sum and tone_en before release | Cycles | Settled code |
+|---|---|---|---|---|---|
+| tt | -0.007 mV | -2.1 mV | 0, 0 | 15 | 19 |
+| ss_cold | -0.007 mV | -1.5 mV | 0, 0 | 15 | 23 |
 
-These runs read code4 alone before release. The testbench now reads all five code bits, and has not been rerun since. The converged calibration of the CI run settled on code 18 at tt and code 22 at ss_cold, one code below the power-up runs, whose coarse steps read the 30 GHz amplitude less exactly.
+The runs are `signoff sim benches/powerup.toml powerup --corner tt` and the same at ss_cold on commit f67fb00, with the core as a schematic; each took 12.3 minutes of wall time on one core. Before release the testbench reads the largest sum of the five code bits and the largest tone_en, both 0 V. The converged calibration of the CI run of commit f67fb00 settled on the same codes, 19 at tt and 23 at ss_cold.
 
 ## Layout
 
@@ -85,7 +85,7 @@ vga_core holds the attenuator and the amplifier pair, 171 by 77 um, with the p h
 | `make` | `make build`, then the start-up calibration at tt, printing the settled code and the gain error | about 10 minutes |
 | `make test` | `make build`, the unit tests of the project's own measurements, and `signoff run` on every configuration in `signoff/` | see below |
 | `make blocks` | the block testbenches of the attenuator, amplifier, comparator and detector chain at one corner (`CORNER=tt`) | a few minutes |
-| `make powerup` | the supply ramp through calibration, then the converged calibration, at tt and ss_cold | about 80 minutes |
+| `make powerup` | the supply ramp through calibration, then the converged calibration, at tt and ss_cold | about 45 minutes |
 | `make flow` | the controller through the stock OpenROAD flow, with its slack at the slow and fast library corners | under a minute |
 | `make records` | the whole model's characterisation at one corner (`CORNER=tt`, `benches/model.toml`), then the model's long records with those parameters | about 15 minutes |
 | `make sweep` | `balance` and `sparam` at all 160 combinations of MOS corner, rppd, cmim and npn13G2 corner, temperature and supply (`JOBS` at a time), then the table and the worst corners in `build/sweep/table.md` | about 45 minutes on 8 cores |
