@@ -91,7 +91,7 @@ vga_core holds the attenuator and the amplifier pair, 171 by 77 um, with the p h
 | `make sweep` | `balance` and `sparam` at all 160 combinations of MOS corner, rppd, cmim and npn13G2 corner, temperature and supply (`JOBS` at a time), then the table and the worst corners in `build/sweep/table.md` | about 45 minutes on 8 cores |
 | `make plots` | the datasheet's plots from a whole run's results and the records (see `doc/datasheet.rst`) | seconds |
 
-`.ci/run` installs what it needs and calls `make test`. From a clean clone on this 8-core machine the run of commit 0aae3fd took 28.4 minutes of wall time and 195.8 CPU-minutes (193.5 user and 2.3 system), and the run of commit c15b327, with the same testbenches, 29.5 minutes and 202.4 CPU-minutes (200.1 user and 2.3 system), against the project's budget of 45 minutes and 200 CPU-minutes, which stays in `signoff/pending`. kavga's testbenches took 18.6 minutes of it and its planted faults 2.4, the crossings 5.4 and the sweep's worst corners 1.7. A calibration corner took 7 to 9 minutes of one core at the 1 ps step, a detector corner 4 to 5 and each of the 30 offset samples 2 to 3 at 0.5 ps. The CI run of commit b4bcb4f, without the detector at the crossings, had taken 65.5 minutes and 453 CPU-minutes, with calibration corners of about 20 CPU-minutes. The cause of that difference has not been traced. Only the last line of each `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+`.ci/run` installs what it needs and calls `make test`. From a clean clone on this 8-core machine the run of commit dc960a9 took 31.2 minutes of wall time and 216.6 CPU-minutes (214.1 user and 2.5 system), and the run of commit f67fb00, with the same testbenches, 27.7 minutes and 190.5 CPU-minutes (188.4 user and 2.1 system), against the project's budget of 45 minutes and 200 CPU-minutes, which stays in `signoff/pending`. In the run of commit dc960a9 kavga's testbenches took 20.4 minutes of it and its planted faults 2.4, the crossings 6.0 and the sweep's worst corners 1.9. A calibration corner took 8.0 to 10.4 minutes of wall time on one core each at the 1 ps step, a detector corner 4.1 to 5.5 and each of the 30 offset samples 2.4 to 2.9 at 0.5 ps, with eight simulations at a time. The CI run of commit b4bcb4f, without the detector at the crossings, had taken 65.5 minutes and 453 CPU-minutes, with calibration corners of about 20 CPU-minutes. The cause of that difference has not been traced. Only the last line of each `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Tools
 
