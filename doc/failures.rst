@@ -170,6 +170,12 @@ KLU and the operating point
 Integration step and CPU time
    The calibration testbench at tt with trapezoidal integration at 0.5 ps did not finish within its 60-minute limit (47 CPU-minutes, beside seven other simulations). A 3 ns run with ``rusage`` gave 9.5 ms a time point, 64 % of it in device evaluation, and 10 ns took 136 CPU-seconds with KLU and 148 with the default solver, so the solver was not the cost. At 1 ps ``tran_check`` read +0.018 and +0.009 dB against .ac at ff_cold (top code and code 21) and -0.015 and -0.017 dB at passive_fast_device_slow, against +0.003, +0.001, -0.004 and -0.005 dB at 0.5 ps, all within its 0.05 dB rows, so the RF transients of the channel now step at most 1 ps and ``tran_check`` holds that setting at every corner and crossing. The offset testbench stays at 0.5 ps: at 1 ps one sample at tt read -0.340 dB where 0.5 ps read -0.472 dB, with the preamplifier output at the latch's flip 9 mV apart (-1.0 against -10.3 mV). On the first build 0.7 ps had read 0.054 dB low at ff_cold and 0.5 ps 0.029 dB (see Transient gain against S-parameters above); the landed channel's match and gain moved since. The detector testbench also lost its two last holds, which printed a slope that no row or document used, and CI runs the model's gain path alone, from the same .ac as the whole model (``benches/model.toml`` keeps the whole model for ``make records``).
 
+Layout
+------
+
+Metal2 beside the npn13G2 emitter strips
+   The metal2 strips beside the emitter metal2 of each npn13G2 cell, the amplifier's base and collector strips and the bias diode's two contacts, lay 0.215 and 0.22 um from it over runs of 18.5 and 1.85 um, with every line wider than 0.39 um, where M2.e asks for 0.24 um. The drc check of ``signoff/vga_core.toml`` passed, because the kit's KLayout deck does not report M2.e between two wide lines (README, Layout). Fixed by drawing those strips 0.245 um from the emitter metal2. The extracted core's wiring went from 507.3 to 505.1 fF and its top-code gain at ss_cold from 8.16 to 8.17 dB (``signoff run signoff/vga_core.toml`` before and after the fix, extracted).
+
 Budgets still open
 ------------------
 

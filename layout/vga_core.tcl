@@ -398,15 +398,20 @@ set q1 [place_npn amp_q npn13G2_10 $ox $oy]
 set q_left [expr {$ox - 0.975}]
 set q_right [expr {$ox + 17.625}]
 
+# The npn cell's emitter metal2 runs from -0.785 to +0.77 um about its origin, and both it
+# and the strips beside it are wider than 0.39 um: they keep 0.24 um apart (M2.e) with 5 nm spare.
+set e2_low [expr {$oy - 0.785 - 0.245}]
+set e2_high [expr {$oy + 0.77 + 0.245}]
+
 # base strip fed from the rppd foot
 rect metal1 $q_left [expr {$oy - 1.55}] $q_right [expr {$oy - 1.02}]
 rect via1 [expr {$q_left + 0.2}] [expr {$oy - 1.45}] [expr {$q_right - 0.2}] [expr {$oy - 1.12}]
-rect metal2 $q_left [expr {$oy - 1.55}] $q_right [expr {$oy - 1.0}]
+rect metal2 $q_left [expr {$oy - 1.55}] $q_right $e2_low
 lassign [pin amp_r/R2] rx ry
 set feed [expr {[lindex $r1 2] - 0.8}]
 rect metal2 [expr {$rx - $head - 0.1}] [expr {$ry - 0.2}] [expr {$feed + 0.5}] [expr {$ry + 0.2}]
 rect metal2 [expr {$feed - 0.5}] [expr {$oy - 1.55}] [expr {$feed + 0.5}] [expr {$ry + 0.2}]
-rect metal2 $feed [expr {$oy - 1.55}] $q_left [expr {$oy - 1.0}]
+rect metal2 $feed [expr {$oy - 1.55}] $q_left $e2_low
 
 # emitter to the vss rail
 rect via2 [expr {$ox - 0.8}] [expr {$oy - 0.7}] [expr {$ox + 17.45}] [expr {$oy + 0.68}]
@@ -415,7 +420,7 @@ rect metal3 [expr {$ox - 0.925}] 0 [expr {$ox + 17.575}] [expr {$oy + 0.74}]
 # collector up to the output cmim
 rect metal1 [expr {$ox - 0.925}] [expr {$oy + 1.02}] [expr {$ox + 17.575}] [expr {$oy + 1.75}]
 rect via1 [expr {$ox - 0.7}] [expr {$oy + 1.15}] [expr {$ox + 17.35}] [expr {$oy + 1.62}]
-plate [expr {$ox - 0.925}] [expr {$oy + 0.99}] [expr {$ox + 17.575}] [expr {$oy + 2.5}]
+plate [expr {$ox - 0.925}] $e2_high [expr {$ox + 17.575}] [expr {$oy + 2.5}]
 rect metal3 [expr {$ox - 0.925}] [expr {$oy + 0.99}] [expr {$ox + 17.575}] [expr {$oy + 3.9}]
 set c3 [place amp_c3 cap_cmim {w 15.03 l 15.03}]
 set cx3 [expr {$ox + 8.325}]
@@ -505,8 +510,9 @@ rect metal1 [expr {$qx - 0.925}] 1.01 [expr {$qx + 0.925}] 1.6
 rect metal1 [expr {$qx - 0.975}] -1.6 [expr {$qx + 0.975}] -1.02
 rect via1 [expr {$qx - 0.7}] 1.15 [expr {$qx + 0.7}] 1.5
 rect via1 [expr {$qx - 0.7}] -1.5 [expr {$qx + 0.7}] -1.15
-rect metal2 [expr {$qx - 0.925}] 0.99 [expr {$qx + 1.9}] 1.7
-rect metal2 [expr {$qx - 0.975}] -1.7 [expr {$qx + 1.9}] -1.0
+# 0.245 um off the emitter metal2, as on the amplifier's npn (M2.e)
+rect metal2 [expr {$qx - 0.925}] [expr {0.77 + 0.245}] [expr {$qx + 1.9}] 1.7
+rect metal2 [expr {$qx - 0.975}] -1.7 [expr {$qx + 1.9}] [expr {-0.785 - 0.245}]
 rect metal2 [expr {$qx + 1.3}] -1.7 [expr {$qx + 1.9}] 1.7
 
 # bias and supply decoupling

@@ -75,7 +75,7 @@ The runs are `signoff sim benches/powerup.toml powerup --corner tt` and the same
 
 ![vga_core](doc/vga_core_layout.png)
 
-vga_core holds the attenuator and the amplifier pair, 171 by 77 um, with the p half mirrored about the centre line and the RF path straight from the input pins on the left to the output on the right. The coils and the bias are outside it. `layout/vga_core.tcl` draws it in Magic from the kit's device generators. `layout/gds_steps.py` places the npn13G2 cells from the kit's PCell before Magic runs, and adds the EXTBlock and nSD marks of the resistors afterwards. `signoff run signoff/vga_core.toml` passed DRC and LVS in the CI run, and the planted slip in `tests/faults/vga_core_short_dc_return.patch` failed LVS as it must. The picture is made by `make picture`.
+vga_core holds the attenuator and the amplifier pair, 171 by 77 um, with the p half mirrored about the centre line and the RF path straight from the input pins on the left to the output on the right. The coils and the bias are outside it. `layout/vga_core.tcl` draws it in Magic from the kit's device generators. `layout/gds_steps.py` places the npn13G2 cells from the kit's PCell before Magic runs, and adds the EXTBlock and nSD marks of the resistors afterwards. `signoff run signoff/vga_core.toml` passed DRC and LVS in the CI run, and the planted slip in `tests/faults/vga_core_short_dc_return.patch` failed LVS as it must. The kit's KLayout deck, which signoff's drc runs, does not report M2.e (0.24 um beside a metal2 line wider than 0.39 um over a run of more than 1.0 um) between two wide lines: two 3 by 1.4 um metal2 rectangles 0.215 um apart pass its metaln table (`run_drc.py --table=metaln` from the kit ihp-sg13g2 0.3.0 under KLayout 0.30.8). So a drc pass does not show M2.e held, and no check in CI reads it. `layout/vga_core.tcl` draws the metal2 beside the npn13G2 cells' emitter strips 0.245 um from them. The picture is made by `make picture`.
 
 ## Use
 
