@@ -195,7 +195,7 @@ Review of the second revision
 Measurements of the built design
 --------------------------------
 
-The design that first built the specification was measured from outside the project by plain .ac of the whole channel at 30 GHz at all codes, with the extracted core, at all 160 combinations of MOS corner, rppd, cmim and npn13G2 corner, temperature and supply. The plan's third revision answered these cases. The last column says what the design of this revision gives, from ``make sweep`` of commit fde059d (extracted core, ``balance`` and ``sparam``) unless it names another run.
+The design that first built the specification was measured from outside the project by plain .ac of the whole channel at 30 GHz at all codes, with the extracted core, at all 160 combinations of MOS corner, rppd, cmim and npn13G2 corner, temperature and supply. The plan's third revision answered these cases. The last column says what the design of this revision gives, from ``make sweep`` of commit b503a91 (extracted core, ``balance`` and ``sparam``) unless it names another run. In that sweep ``balance`` found no operating point at 4 of the 160 corners (sf MOS, 95 C, 1.14 V, bcs npn13G2; README, Whole corner space), so its figures cover 156 corners.
 
 .. list-table::
    :header-rows: 1
@@ -210,17 +210,17 @@ The design that first built the specification was measured from outside the proj
      - The predicted calibration missed +-0.5 dB at 14 of the 160 corners, in two families: -40 C and 1.26 V with bcs rppd, wcs cmim and a bcs npn13G2 (code 12, -0.80 to -0.83 dB), because the pad follows rppd only while cmim moves with it; and 95 C and 1.26 V with wcs rppd and a wcs npn13G2 (code 23, -0.56 to -0.88 dB), where the loop sees a 0.93 to 1.11 dB step at 23 to 24.
      - high
      - The whole corner space swept by ``make sweep``; its worst corners join the sign-off in ``signoff/sweep_balance.toml`` and ``signoff/sweep_rf.toml``. The pad gained a state leg on bit 4, and its series rppd was retrimmed for the sleeping sensing chain.
-     - ``balance`` at the 160 corners: -0.620 to +0.575 dB, 11 of 160 corners outside +-0.5 dB against 14 before, all at -40 C with rppd and cmim at opposite corners (project row balance_error, pending); the calibration transient holds the locked row at the five corners. Still open: the tap does not follow the port term against an element that follows no passive corner (see Loop tracking in the design failures).
+     - ``balance`` at 156 corners: -0.617 to +0.552 dB, 9 of them outside +-0.5 dB against 14 of 160 before, all at -40 C with rppd and cmim at opposite corners (project row balance_error, pending); the calibration transient holds the locked row at the five corners. Still open: the tap does not follow the port term against an element that follows no passive corner (see Loop tracking in the design failures).
    * - H2
      - The port term at the settled code ran from -0.20 to +0.78 dB over the 160 corners, 0.25 dB higher at codes 16 and up than at code 12.
      - high
      - The pad's state leg follows the 8 dB section's through state. Matched fine sections and a -22 dB amplifier input were tried and not landed.
-     - ``balance`` port_term_db and its parts (sheet resistance held, switches held, attenuator alone), and the project row port_tracking: -0.617 to +0.426 dB over the 160 corners, 100 of them outside +-0.10 dB (pending).
+     - ``balance`` port_term_db and its parts (sheet resistance held, switches held, attenuator alone), and the project row port_tracking: -0.617 to +0.427 dB over 156 corners, 96 of them outside +-0.10 dB (pending).
    * - H3
      - The loop's steps ran from 0.14 to 1.37 dB, so targets between the codes that the loop sees missed +-0.5 dB.
      - high
      - Matched fine sections tried and not landed (three attempts at each of the 8 dB step and the top-code loss, in the design failures); the residue is printed from the measured steps.
-     - ``balance`` residue_min_db and the loop's steps beside S21's at every code; project row balance_residue: -0.471 to -0.044 dB over the 160 corners, 43 of them below -0.30 dB (pending).
+     - ``balance`` residue_min_db and the loop's steps beside S21's at every code; project row balance_residue: -0.461 to -0.044 dB over 156 corners, 35 of them below -0.30 dB (pending).
    * - H4
      - The range shrank to 13.7 dB at ff_hot and 13.9 dB at ss_hot, and the rms gain error across codes grew to 0.44 to 0.52 dB hot.
      - medium
@@ -230,7 +230,7 @@ The design that first built the specification was measured from outside the proj
      - The top-code gain spanned 4.83 to 12.02 dB, below the locked 5 dB at ss and sf MOS, 1.14 V, 95 C, wcs rppd, bcs cmim and a wcs npn13G2, and the phase spread reached 6.11 degrees.
      - high
      - The collector feed cut from 25 to 8 ohm; the 8 dB section's shunt cmim widened from 7.0 to 7.6 um for the phase after the buffers' stoppers.
-     - ``sparam`` at the 160 corners: top-code gain 5.014 to 11.099 dB and phase spread at most 5.781 degrees over the 160 corners, within the locked rows.
+     - ``sparam`` at the 160 corners: top-code gain 5.042 to 11.092 dB and phase spread at most 5.834 degrees over the 160 corners, within the locked rows.
    * - H6
      - The detector buffers drew 4.3 mW of the 17.2 mW at tt whether the loop ran or not.
      - low
@@ -263,12 +263,12 @@ Review of the third revision
      - Shifted targets of +-6 dB are out of reach, and a gain table on top of the calibrated code is the attenuator's accuracy between codes.
      - medium
      - The accuracy of S21 at 1 to 12 codes below the settled code is printed and held to +-0.3 dB.
-     - ``balance`` offset_error_min_db and offset_error_max_db; project rows offset_accuracy_low and offset_accuracy_high: -0.732 dB at ff_hot and +0.382 dB at ss_cold, -1.168 to +0.962 dB over the 160 corners (pending).
+     - ``balance`` offset_error_min_db and offset_error_max_db; project rows offset_accuracy_low and offset_accuracy_high: -0.729 dB at ff_hot and +0.383 dB at ss_cold (CI run of commit b503a91), -1.164 to +0.963 dB over 156 corners (pending).
    * - D4
      - The top-code budget was not credible: 5.4 to 5.6 dB against the planned 6.5 dB floor.
      - high
      - Floor 5.5 dB and ceiling 12.5 dB as a project row; matched fine sections not landed because they cost the locked floor.
-     - ``sparam`` top_gain_db; project row top_gain_window: 5.43 dB at ss_hot and 5.01 dB at the worst of the 160 corners (pending).
+     - ``sparam`` top_gain_db; project row top_gain_window: 5.43 dB at ss_hot (CI run of commit b503a91) and 5.04 dB at the worst of the 160 corners (pending).
    * - D5
      - The locked power is taken from the calibration transient, where calibration mode with a 16 mW mission mode comes to about 20.8 mW.
      - medium

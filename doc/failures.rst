@@ -179,13 +179,13 @@ Metal2 beside the npn13G2 emitter strips
 Budgets still open
 ------------------
 
-These budgets of the plan are missed while the rows that they feed are met. The figures of the amplifier and of the sections are from block testbenches run at the five corners on commit f67fb00, as schematics; the others are from the ``balance`` testbench of the CI run of commit f67fb00, on the extracted core.
+These budgets of the plan are missed while the rows that they feed are met. The figures of the amplifier and of the sections are from block testbenches run at the five corners on commit f67fb00, as schematics; the others are from the ``balance`` testbench of the CI run of commit b503a91, on the extracted core.
 
 Amplifier alone
    The pair alone (``block_amp``, 50 ohm a side) has an input reflection of -3.0 to -4.2 dB at 30 GHz against the plan's -22 dB, and gives 11.3 dB (ss_hot) to 15.7 dB (ff_cold) at 30 GHz. Its input network was retuned to absorb the attenuator's output capacitance on the extracted core, so it is matched only in the channel, where the input match row holds at -7.21 dB or better.
 
 Steps near balance
-   The steps within 2 dB of balance span 0.30 to 0.90 dB over the corners and crossings (``balance`` near_step figures) against the plan's 0.5 +- 0.1 dB, and the steps that the loop sees 0.33 to 0.96 dB. The 2 dB carry follows the bypass on-resistance with temperature, as described above. The predicted balance stays within -0.27 to +0.50 dB and the calibrations within -0.28 to +0.46 dB.
+   The steps within 2 dB of balance span 0.30 to 0.90 dB over the corners and crossings (``balance`` near_step figures) against the plan's 0.5 +- 0.1 dB, and the steps that the loop sees 0.33 to 0.97 dB. The 2 dB carry follows the bypass on-resistance with temperature, as described above. The predicted balance stays within -0.25 to +0.49 dB and the calibrations within -0.26 to +0.47 dB.
 
 Port term over the corners
    20 log\|1+Sdd11\| at the settled code runs from -0.22 to +0.58 dB over the corners and crossings, because the core's input match moves with the switch on-resistance and the amplifier's input network. The part that the chains do not follow is the project row port_tracking, which stands in ``signoff/pending``.

@@ -15,21 +15,21 @@ rf_in(p/n) ---+--[ att5: 8 | 4 | 2 dB pi, 1 | 0.5 dB arms ]--[ C | L  amp_pair  
 
 ## Results
 
-The CI run of commit f67fb00, from a clean clone on 2026-12-21, printed SIGNOFF OPEN for crossings, kavga, sweep_balance and sweep_rf and SIGNOFF PASS for vga_core. Every locked row passed at every corner and crossing and at the sweep's worst corners. What stayed open is the project's own rows on the loop's tracking, the range and the margins, each in `signoff/pending` with its best figure and the attempts that `doc/failures.rst` records, and the two stretch rows. The figures below are from that run, on the extracted core with the blocks outside it as schematics.
+The CI run of commit b503a91, from a clean clone on 2026-12-24, printed SIGNOFF OPEN for crossings, kavga, sweep_balance and sweep_rf and SIGNOFF PASS for vga_core. Every locked row passed at every corner and crossing and at the sweep's worst corners. What stayed open is the project's own rows on the loop's tracking, the range and the margins, each in `signoff/pending` with its best figure and the attempts that `doc/failures.rst` records, and the two stretch rows. The figures below are from that run, on the extracted core with the blocks outside it as schematics.
 
 | Figure | Worst over the corners | Limit |
 |---|---|---|
-| Top-code gain, 28 to 32 GHz | 5.43 dB (ss_hot), 5.01 dB at the worst of the 160 corners | at least 5 dB |
-| Phase spread across codes at 30 GHz | 3.98 degrees (ff_hot), 5.78 degrees at the worst crossing and sweep corner | at most 6 degrees |
+| Top-code gain, 28 to 32 GHz | 5.43 dB (ss_hot), 5.04 dB at the worst of the 160 corners | at least 5 dB |
+| Phase spread across codes at 30 GHz | 4.01 degrees (ff_hot), 5.83 degrees at the worst crossing and sweep corner | at most 6 degrees |
 | Input return loss, every code | -7.21 dB (ss_hot) | at most -7 dB |
-| Gain error after calibration, whole channel as transistors | +0.460 dB (ss_cold, code 23), -0.278 dB at the other end | within 0.5 dB |
+| Gain error after calibration, whole channel as transistors | +0.470 dB (ss_cold, code 23), -0.263 dB at the other end | within 0.5 dB |
 | Loop offset, 3 sigma of 30 samples at tt | 0.544 dB | at most 1.0 dB |
 | Supply power at tt, calibrating | 17.56 mW (12.99 mW in mission mode) | at most 18 mW |
 | Detector settling after an 8 dB step, to 2 % of the step | 11.2 ns (ff_cold, input detector), 7.9 ns at the worst crossing | at most 20 ns |
-| Model against transistors, top-code gain at 30 GHz | -0.048 dB (ff_cold) | within 0.5 dB |
+| Model against transistors, top-code gain at 30 GHz | -0.048 dB (ss_cold) | within 0.5 dB |
 | Controller slack, slow and fast library corners, 5 % derate | 0.118 ns (hold, fast) | at least 0 |
 
-The tables of each run are in `build/signoff/NAME/spec/table.md`. The datasheet's tables are from the same run, and its model records and plots from that run and a `make records` run at tt on commit f67fb00.
+The tables of each run are in `build/signoff/NAME/spec/table.md`. The datasheet's tables are from the same run, and its model records and plots from that run and a `make records` run at tt on commit b503a91.
 
 ## Corners and crossings
 
@@ -47,18 +47,20 @@ The locked corners are tt, ss at 1.14 V and ff at 1.26 V, each of the last two a
 
 ## Whole corner space
 
-The kit's MOS, rppd, cmim and npn13G2 corners are independent, so `make sweep` runs `balance` and `sparam` on the extracted core at all 160 combinations of MOS corner (tt, ss, ff, sf, fs), rppd, cmim and npn13G2 corner (bcs, wcs), temperature (-40, 95 C) and supply (1.14, 1.26 V), and writes their table and worst corners. `python3 -m meas.sweep worst` then writes the 8 worst corners of the predicted calibration error to `benches/sweep_balance_corners.toml` and the 8 worst of the top-code gain, the phase spread and the input match to `benches/sweep_rf_corners.toml`, which `signoff/sweep_balance.toml` and `signoff/sweep_rf.toml` run in CI. The sweep of commit fde059d gave:
+The kit's MOS, rppd, cmim and npn13G2 corners are independent, so `make sweep` runs `balance` and `sparam` on the extracted core at all 160 combinations of MOS corner (tt, ss, ff, sf, fs), rppd, cmim and npn13G2 corner (bcs, wcs), temperature (-40, 95 C) and supply (1.14, 1.26 V), and writes their table and worst corners. `python3 -m meas.sweep worst` then writes the 8 worst corners of the predicted calibration error to `benches/sweep_balance_corners.toml` and the 8 worst of the top-code gain, the phase spread and the input match to `benches/sweep_rf_corners.toml`, which `signoff/sweep_balance.toml` and `signoff/sweep_rf.toml` run in CI. The sweep of commit b503a91 (30.0 minutes of wall time and 234.0 CPU-minutes with `JOBS=8`) gave, from the figures that `signoff sim` printed for each corner in `build/sweep/sim.log`:
 
 | Figure | Over the 160 corners | Limit |
 |---|---|---|
-| Top-code gain, 28 to 32 GHz | 5.014 to 11.099 dB | at least 5 dB |
-| Lowest-code gain at 30 GHz | -9.067 to -2.823 dB | at most 1 dB |
-| Phase spread across codes at 30 GHz | 1.918 to 5.781 degrees | at most 6 degrees |
-| Input return loss, every code | -8.157 to -7.209 dB | at most -7 dB |
+| Top-code gain, 28 to 32 GHz | 5.042 to 11.092 dB | at least 5 dB |
+| Lowest-code gain at 30 GHz | -9.056 to -2.809 dB | at most 1 dB |
+| Phase spread across codes at 30 GHz | 1.960 to 5.834 degrees | at most 6 degrees |
+| Input return loss, every code | -8.164 to -7.211 dB | at most -7 dB |
 | Rollett mu, differential and common mode | 1.090 and more | at least 1 |
-| Predicted calibration error (balance) | -0.620 to +0.575 dB, 11 corners outside | within 0.5 dB (project row) |
+| Predicted calibration error (balance) | -0.617 to +0.552 dB at 156 corners, 9 outside; no figure at 4 | within 0.5 dB (project row) |
 
-The locked RF rows hold at every corner. The predicted calibration misses +-0.5 dB at 11 corners, all at -40 C and with rppd and cmim at opposite corners: at 1.26 V with bcs rppd, wcs cmim and a bcs npn13G2 the search settles on code 13 at -0.59 to -0.62 dB, at 1.14 V with wcs rppd, bcs cmim and a bcs npn13G2 on code 18 at +0.51 to +0.58 dB, and at one more corner on code 23 at +0.51 dB, and the project's rows on the loop, the range and the margins stay in `signoff/pending`. `doc/failures.rst` records the attempts.
+The locked RF rows hold at every corner. The predicted calibration misses +-0.5 dB at 9 of the 156 corners where `balance` ran, all at -40 C with a bcs npn13G2 and with rppd and cmim at opposite corners: at 1.26 V with bcs rppd and wcs cmim the search settles on code 13 at -0.58 to -0.62 dB, and at 1.14 V with wcs rppd and bcs cmim on code 18 at +0.51 to +0.55 dB. The project's rows on the loop, the range and the margins stay in `signoff/pending`, and `doc/failures.rst` records the attempts.
+
+At the other 4 corners, sf MOS at 95 C and 1.14 V with a bcs npn13G2 and either rppd and cmim, `balance` finds no operating point: ngspice stops with "Timestep too small" at the npn13G2 of the amplifier. The same testbench stops in the same way at the first of them on commit 1ae1bc4, so the layout's M2.e change did not cause it, and the sweep of commit fde059d had no such failure. Its cause has not been traced. With the balance figures of those corners missing, `python3 -m meas.sweep table` and `worst` stop, so this sweep wrote no table, and the worst-corner files in `benches/` are still those that the sweep of commit fde059d wrote. Among the 156 corners the RF worst corners are the same, and the balance's 8 worst differ by one (sf_cold_low_rwcs_cbcs_hbcs at +0.544 dB is among them, ff_cold_low_rwcs_cbcs_hbcs at +0.224 dB no longer).
 
 ## Power-up
 
@@ -69,13 +71,13 @@ The locked RF rows hold at every corner. The predicted calibration misses +-0.5 
 | tt | -0.007 mV | -2.1 mV | 0, 0 | 15 | 19 |
 | ss_cold | -0.007 mV | -1.5 mV | 0, 0 | 15 | 23 |
 
-The runs are `signoff sim benches/powerup.toml powerup --corner tt` and the same at ss_cold on commit f67fb00, with the core as a schematic; each took 12.3 minutes of wall time on one core. Before release the testbench reads the largest sum of the five code bits and the largest tone_en, both 0 V. The converged calibration of the CI run of commit f67fb00 settled on the same codes, 19 at tt and 23 at ss_cold.
+The runs are `signoff sim benches/powerup.toml powerup --corner tt` and the same at ss_cold on commit f67fb00, with the core as a schematic; each took 12.3 minutes of wall time on one core. Before release the testbench reads the largest sum of the five code bits and the largest tone_en, both 0 V. The converged calibration of the CI run of commit b503a91, with the core extracted, settled on the same codes, 19 at tt and 23 at ss_cold.
 
 ## Layout
 
 ![vga_core](doc/vga_core_layout.png)
 
-vga_core holds the attenuator and the amplifier pair, 171 by 77 um, with the p half mirrored about the centre line and the RF path straight from the input pins on the left to the output on the right. The coils and the bias are outside it. `layout/vga_core.tcl` draws it in Magic from the kit's device generators. `layout/gds_steps.py` places the npn13G2 cells from the kit's PCell before Magic runs, and adds the EXTBlock and nSD marks of the resistors afterwards. `signoff run signoff/vga_core.toml` passed DRC and LVS in the CI run, and the planted slip in `tests/faults/vga_core_short_dc_return.patch` failed LVS as it must. The kit's KLayout deck, which signoff's drc runs, does not report M2.e (0.24 um beside a metal2 line wider than 0.39 um over a run of more than 1.0 um) between two wide lines: two 3 by 1.4 um metal2 rectangles 0.215 um apart pass its metaln table (`run_drc.py --table=metaln` from the kit ihp-sg13g2 0.3.0 under KLayout 0.30.8). So a drc pass does not show M2.e held, and no check in CI reads it. `layout/vga_core.tcl` draws the metal2 beside the npn13G2 cells' emitter strips 0.245 um from them. The picture is made by `make picture`.
+vga_core holds the attenuator and the amplifier pair, 171 by 77 um, with the p half mirrored about the centre line and the RF path straight from the input pins on the left to the output on the right. The coils and the bias are outside it. `layout/vga_core.tcl` draws it in Magic from the kit's device generators. `layout/gds_steps.py` places the npn13G2 cells from the kit's PCell before Magic runs, and adds the EXTBlock and nSD marks of the resistors afterwards. `signoff run signoff/vga_core.toml` passed DRC and LVS in the CI run of commit b503a91, and the planted slip in `tests/faults/vga_core_short_dc_return.patch` failed LVS as it must. The kit's KLayout deck, which signoff's drc runs, does not report M2.e (0.24 um beside a metal2 line wider than 0.39 um over a run of more than 1.0 um) between two wide lines: two 3 by 1.4 um metal2 rectangles 0.215 um apart pass its metaln table (`run_drc.py --table=metaln` from the kit ihp-sg13g2 0.3.0 under KLayout 0.30.8). So a drc pass does not show M2.e held, and no check in CI reads it. `layout/vga_core.tcl` draws the metal2 beside the npn13G2 cells' emitter strips 0.245 um from them. The picture is made by `make picture`.
 
 ## Use
 
@@ -88,10 +90,10 @@ vga_core holds the attenuator and the amplifier pair, 171 by 77 um, with the p h
 | `make powerup` | the supply ramp through calibration, then the converged calibration, at tt and ss_cold | about 45 minutes |
 | `make flow` | the controller through the stock OpenROAD flow, with its slack at the slow and fast library corners | under a minute |
 | `make records` | the whole model's characterisation at one corner (`CORNER=tt`, `benches/model.toml`), then the model's long records with those parameters | about 15 minutes |
-| `make sweep` | `balance` and `sparam` at all 160 combinations of MOS corner, rppd, cmim and npn13G2 corner, temperature and supply (`JOBS` at a time), then the table and the worst corners in `build/sweep/table.md` | about 45 minutes on 8 cores |
+| `make sweep` | `balance` and `sparam` at all 160 combinations of MOS corner, rppd, cmim and npn13G2 corner, temperature and supply (`JOBS` at a time), then the table and the worst corners in `build/sweep/table.md` | about 30 minutes on 8 cores |
 | `make plots` | the datasheet's plots from a whole run's results and the records (see `doc/datasheet.rst`) | seconds |
 
-`.ci/run` installs what it needs and calls `make test`. From a clean clone on this 8-core machine the run of commit dc960a9 took 31.2 minutes of wall time and 216.6 CPU-minutes (214.1 user and 2.5 system), and the run of commit f67fb00, with the same testbenches, 27.7 minutes and 190.5 CPU-minutes (188.4 user and 2.1 system), against the project's budget of 45 minutes and 200 CPU-minutes, which stays in `signoff/pending`. In the run of commit dc960a9 kavga's testbenches took 20.4 minutes of it and its planted faults 2.4, the crossings 6.0 and the sweep's worst corners 1.9. A calibration corner took 8.0 to 10.4 minutes of wall time on one core each at the 1 ps step, a detector corner 4.1 to 5.5 and each of the 30 offset samples 2.4 to 2.9 at 0.5 ps, with eight simulations at a time. The CI run of commit b4bcb4f, without the detector at the crossings, had taken 65.5 minutes and 453 CPU-minutes, with calibration corners of about 20 CPU-minutes. The cause of that difference has not been traced. Only the last line of each `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+`.ci/run` installs what it needs and calls `make test`. From a clean clone on this 8-core machine the run of commit b503a91 took 30.6 minutes of wall time and 210.2 CPU-minutes (207.8 user and 2.4 system), the run of commit dc960a9, with the same testbenches, 31.2 minutes and 216.6 CPU-minutes (214.1 user and 2.5 system), and the run of commit f67fb00 27.7 minutes and 190.5 CPU-minutes (188.4 user and 2.1 system), against the project's budget of 45 minutes and 200 CPU-minutes, which stays in `signoff/pending`. In the run of commit dc960a9 kavga's testbenches took 20.4 minutes of it and its planted faults 2.4, the crossings 6.0 and the sweep's worst corners 1.9. A calibration corner took 8.0 to 10.4 minutes of wall time on one core each at the 1 ps step, a detector corner 4.1 to 5.5 and each of the 30 offset samples 2.4 to 2.9 at 0.5 ps, with eight simulations at a time. The CI run of commit b4bcb4f, without the detector at the crossings, had taken 65.5 minutes and 453 CPU-minutes, with calibration corners of about 20 CPU-minutes. The cause of that difference has not been traced. Only the last line of each `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Tools
 
