@@ -60,7 +60,7 @@ The kit's MOS, rppd, cmim and npn13G2 corners are independent, so `make sweep` r
 
 The locked RF rows hold at every corner. The predicted calibration misses +-0.5 dB at 9 of the 156 corners where `balance` ran, all at -40 C with a bcs npn13G2 and with rppd and cmim at opposite corners: at 1.26 V with bcs rppd and wcs cmim the search settles on code 13 at -0.58 to -0.62 dB, and at 1.14 V with wcs rppd and bcs cmim on code 18 at +0.51 to +0.55 dB. The project's rows on the loop, the range and the margins stay in `signoff/pending`, and `doc/failures.rst` records the attempts.
 
-At the other 4 corners, sf MOS at 95 C and 1.14 V with a bcs npn13G2 and either rppd and cmim, `balance` finds no operating point: ngspice stops with "Timestep too small" at the npn13G2 of the amplifier. The same testbench stops in the same way at the first of them on commit 1ae1bc4, so the layout's M2.e change did not cause it, and the sweep of commit fde059d had no such failure. Its cause has not been traced. With the balance figures of those corners missing, `python3 -m meas.sweep table` and `worst` stop, so this sweep wrote no table, and the worst-corner files in `benches/` are still those that the sweep of commit fde059d wrote. Among the 156 corners the RF worst corners are the same, and the balance's 8 worst differ by one (sf_cold_low_rwcs_cbcs_hbcs at +0.544 dB is among them, ff_cold_low_rwcs_cbcs_hbcs at +0.224 dB no longer).
+At the other 4 corners, sf MOS at 95 C and 1.14 V with a bcs npn13G2 and either rppd and cmim, `balance` finds no operating point: ngspice stops with "Timestep too small" at the npn13G2 of the amplifier. The same testbench stops in the same way at the first of them on commit 1ae1bc4, so the layout's M2.e change did not cause it, and the sweep of commit fde059d reported balance figures at all 160 corners. Its cause has not been traced. With the balance figures of those corners missing, `python3 -m meas.sweep table` and `worst` stop, so this sweep wrote no table, and the worst-corner files in `benches/` are still those that the sweep of commit fde059d wrote. Among the 156 corners the RF worst corners are the same, and the balance's 8 worst differ by one (sf_cold_low_rwcs_cbcs_hbcs at +0.544 dB is among them, ff_cold_low_rwcs_cbcs_hbcs at +0.224 dB no longer).
 
 ## Power-up
 
