@@ -93,7 +93,7 @@ vga_core holds the attenuator and the amplifier pair, 171 by 77 um, with the p h
 | `make sweep` | `balance` and `sparam` at all 160 combinations of MOS corner, rppd, cmim and npn13G2 corner, temperature and supply (`JOBS` at a time), then the table and the worst corners in `build/sweep/table.md` | about 30 minutes on 8 cores |
 | `make plots` | the datasheet's plots from a whole run's results and the records (see `doc/datasheet.rst`) | seconds |
 
-`.ci/run` installs what it needs and calls `make test`. From a clean clone on this 8-core machine the run of commit b503a91 took 30.6 minutes of wall time and 210.2 CPU-minutes (207.8 user and 2.4 system), the run of commit dc960a9, with the same testbenches, 31.2 minutes and 216.6 CPU-minutes (214.1 user and 2.5 system), and the run of commit f67fb00 27.7 minutes and 190.5 CPU-minutes (188.4 user and 2.1 system), against the project's budget of 45 minutes and 200 CPU-minutes, which stays in `signoff/pending`. In the run of commit dc960a9 kavga's testbenches took 20.4 minutes of it and its planted faults 2.4, the crossings 6.0 and the sweep's worst corners 1.9. A calibration corner took 8.0 to 10.4 minutes of wall time on one core each at the 1 ps step, a detector corner 4.1 to 5.5 and each of the 30 offset samples 2.4 to 2.9 at 0.5 ps, with eight simulations at a time. The CI run of commit b4bcb4f, without the detector at the crossings, had taken 65.5 minutes and 453 CPU-minutes, with calibration corners of about 20 CPU-minutes. The cause of that difference has not been traced. Only the last line of each `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+`.ci/run` installs what it needs and calls `make test`. From a clean clone on this 8-core machine the run of commit 9fc7c2f took 37.1 minutes of wall time and 254.6 CPU-minutes (252.0 user and 2.6 system), and the run of commit b503a91, with the same testbenches and the same figures, 30.6 minutes and 210.2 CPU-minutes (207.8 user and 2.4 system); each stage of the first took 7 to 48 % longer, with no other job of this project running. The run of commit dc960a9 took 31.2 minutes and 216.6 CPU-minutes (214.1 user and 2.5 system) and the run of commit f67fb00 27.7 minutes and 190.5 CPU-minutes (188.4 user and 2.1 system), against the project's budget of 45 minutes and 200 CPU-minutes, which stays in `signoff/pending`. In the run of commit dc960a9 kavga's testbenches took 20.4 minutes of it and its planted faults 2.4, the crossings 6.0 and the sweep's worst corners 1.9. A calibration corner took 8.0 to 10.4 minutes of wall time on one core each at the 1 ps step, a detector corner 4.1 to 5.5 and each of the 30 offset samples 2.4 to 2.9 at 0.5 ps, with eight simulations at a time. The CI run of commit b4bcb4f, without the detector at the crossings, had taken 65.5 minutes and 453 CPU-minutes, with calibration corners of about 20 CPU-minutes. The cause of that difference has not been traced. Only the last line of each `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Tools
 
